@@ -1,0 +1,52 @@
+ISEMO gm: Gm at 1 MHz and excess phase at 10 MHz, whole cell in its load
+* Normal mode. INP and INN at 0.85 V common mode through 100 Ohm res_high_po, driven
+* differentially (+-0.5 V ac); each output into isemo_load (2 pF, the next isemo_vi, 10 kOhm to
+* 0.85 V), read by ammeters outside the IP. gm_us = |I(OUTP)| and |I(OUTN)| per volt of
+* differential input, in uS at 1 MHz; phase_deg = the excess phase -arg(Gm) at 10 MHz of each
+* output (lag positive). vsd_tail_mv prints the V-I tails' source-drain voltage (DR-1).
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../cells/isemo.spice
+.include isemo_load.spice
+.param vdd=1.8
+.option num_threads=1
+
+vdd  vdd  0 {vdd}
+vddl vddl 0 {vdd}
+vref vref 0 0.85
+vsp sp 0 dc 0.85 ac 0.5
+vsn sn 0 dc 0.85 ac 0.5 180
+xsrc sp sn inp inn 0 isemo_src
+* normal mode: TM low (its inverter's input high), RST_N high (input low)
+vtmi tmi 0 {vdd}
+vrsti rsti 0 0
+xctl tmi rsti tm rst_n vdd 0 isemo_ctl
+xdut vdd 0 inp inn outp outn tm rst_n ita itb padp padn isemo
+* tester pins idle: 100 MOhm tester termination, pads at 0.85 V
+rita ita 0 100meg
+ritb itb 0 100meg
+vpadp padp 0 0.85
+vpadn padn 0 0.85
+vap outp lp 0
+van outn ln 0
+xload lp ln vref vddl 0 isemo_load
+
+.control
+set num_threads=1
+save i(vap) i(van)
+op
+ac lin 1 1meg 1meg
+let gp = mag(i(vap)) * 1e6
+let gn = mag(i(van)) * 1e6
+let pp = real(i(vap))
+let pn = real(i(van))
+echo "gm_us = $&gp"
+echo "gm_us = $&gn"
+echo "gm_sign_p = $&pp"
+echo "gm_sign_n = $&pn"
+ac lin 1 10meg 10meg
+let php = -180 / pi * cph(i(vap))
+let phn = -180 / pi * cph(-i(van))
+echo "phase_deg = $&php"
+echo "phase_deg = $&phn"
+.endc
+.end

@@ -1,0 +1,48 @@
+ISEMO noise: input-referred noise, 1 kHz to 30 MHz, from .noise
+* Normal mode; the outputs go into noiseless 0.85 V sources (vop, von) and the differential
+* output current I(vop) - I(von) is turned into a voltage by noiseless CCVS (1 kOhm each).
+* The input is one source vid in series with INP's 100 Ohm lead, so the gain that .noise uses
+* to refer the output to the input is this same bench's 2 Gm x 1 kOhm.
+* vn_uv: input-referred rms over 1 kHz-30 MHz. Also printed: the density at 1 kHz and 13 MHz,
+* and the white estimate (13 MHz density over the band), whose difference from vn_uv is flicker.
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../cells/isemo.spice
+.param vdd=1.8
+.option num_threads=1
+
+vdd  vdd  0 {vdd}
+vcm cm 0 0.85
+vid sp cm dc 0 ac 1
+xsrc sp cm inp inn 0 isemo_src
+vtmi tmi 0 {vdd}
+vrsti rsti 0 0
+xctl tmi rsti tm rst_n vdd 0 isemo_ctl
+xdut vdd 0 inp inn outp outn tm rst_n ita itb padp padn isemo
+rita ita 0 100meg
+ritb itb 0 100meg
+vpadp padp 0 0.85
+vpadn padn 0 0.85
+vop outp 0 0.85
+von outn 0 0.85
+hp np 0 vop 1k
+hn nn 0 von 1k
+
+.control
+set num_threads=1
+noise v(np, nn) vid dec 20 1k 30meg 1
+setplot noise1
+let d1k = inoise_spectrum[0] * 1e9
+let last = length(inoise_spectrum) - 1
+let d10m = inoise_spectrum[last - 7] * 1e9
+let white = d10m * sqrt(30e6 - 1e3) * 1e-3
+set d1k = $&d1k
+set d10m = $&d10m
+set white = $&white
+setplot noise2
+let vn = inoise_total * 1e6
+echo "vn_uv = $&vn"
+echo "vn_white_uv = $white"
+echo "dens_1k_nv = $d1k"
+echo "dens_13m_nv = $d10m"
+.endc
+.end

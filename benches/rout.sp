@@ -1,0 +1,64 @@
+ISEMO rout: output resistance of each output, NMOS and PMOS mirrors in parallel, 20 uA
+* Test mode (TM high, RST_N high): the tester forces ITA = ITB = 20 uA into the NMOS mirror
+* inputs, so every mirror runs at 20 uA, and PADP/PADN reach the internal outputs OP/ON (where
+* NMOS_B out1 and PMOS_A out, and NMOS_A out1 and PMOS_B out, sit in parallel). Each pad is
+* forced to 0.5, 0.85 and 1.2 V with 1 V ac; rout_mohm = 1/|I(pad)| at 1 kHz, in MOhm
+* (6 values). rout_op_mohm: the same at OUTP/OUTN in normal mode at the cell's own bias,
+* 0.85 V (a separate DUT instance in this deck).
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../cells/isemo.spice
+.param vdd=1.8
+.option num_threads=1
+
+vdd  vdd  0 {vdd}
+* --- test-mode DUT
+vsp sp 0 0.85
+vsn sn 0 0.85
+xsrc sp sn inp inn 0 isemo_src
+vtmi tmi 0 0
+vrsti rsti 0 0
+xctl tmi rsti tm rst_n vdd 0 isemo_ctl
+xdut vdd 0 inp inn outp outn tm rst_n ita itb padp padn isemo
+iita 0 ita 20u
+iitb 0 itb 20u
+rita ita 0 100meg
+ritb itb 0 100meg
+* the filter side, disconnected in test mode, sits at 0.85 V through its 10 kOhm
+rop outp vref 10k
+ron outn vref 10k
+vref vref 0 0.85
+vpadp padp 0 dc 0.85 ac 1
+vpadn padn 0 dc 0.85 ac 1
+
+* --- normal-mode DUT at its own bias, outputs forced at 0.85 V
+vtmi2 tmi2 0 {vdd}
+xctl2 tmi2 rsti tm2 rst_n2 vdd 0 isemo_ctl
+xsrc2 sp sn inp2 inn2 0 isemo_src
+xdut2 vdd 0 inp2 inn2 outp2 outn2 tm2 rst_n2 ita2 itb2 padp2 padn2 isemo
+rita2 ita2 0 100meg
+ritb2 itb2 0 100meg
+vpadp2 padp2 0 0.85
+vpadn2 padn2 0 0.85
+vo2p outp2 0 dc 0.85 ac 1
+vo2n outn2 0 dc 0.85 ac 1
+
+.control
+set num_threads=1
+save i(vpadp) i(vpadn) i(vo2p) i(vo2n)
+foreach vpad 0.5 0.85 1.2
+  alter vpadp dc = $vpad
+  alter vpadn dc = $vpad
+  ac lin 1 1k 1k
+  let rp = 1 / mag(i(vpadp)) / 1e6
+  let rn = 1 / mag(i(vpadn)) / 1e6
+  echo "rout_mohm = $&rp"
+  echo "rout_mohm = $&rn"
+  if $vpad = 0.85
+    let rop = 1 / mag(i(vo2p)) / 1e6
+    let ron = 1 / mag(i(vo2n)) / 1e6
+    echo "rout_op_mohm = $&rop"
+    echo "rout_op_mohm = $&ron"
+  end
+end
+.endc
+.end

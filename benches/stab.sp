@@ -1,0 +1,57 @@
+ISEMO stab: overshoot of the output current after input and tester steps
+* Run 1, normal mode: INP and INN step by +-25 mV (50 mV differential, 5 ns edges, through
+* their 100 Ohm leads) at 3 us; I(OUTP) and I(OUTN) into isemo_load (2 pF, next stage,
+* 10 kOhm to 0.85 V). Run 2, normal mode: the load's 0.85 V reference steps by +50 mV at 3 us
+* (the output node moves through the load), I(OUTP) and I(OUTN) again. Run 3, test mode:
+* ITA steps 20 -> 25 uA (5 ns) at 3 us, ITB = 20 uA, pads at 0.85 V; I(PADP), I(PADN).
+* overshoot_pct is each current's overshoot in percent of its step (isemo.measure overshoot,
+* run by the post command on stab1.dat and stab3.dat); run 2 has no step of its own in the
+* output current to normalise by, so it prints the peak deviation as dev_outstep_na.
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../cells/isemo.spice
+.include isemo_load.spice
+.param vdd=1.8
+.option num_threads=1
+
+vdd  vdd  0 {vdd}
+vddl vddl 0 {vdd}
+vref vref 0 dc 0.85 pwl(0 0.85 3u 0.85 3.005u 0.85)
+vsp sp 0 dc 0.85 pwl(0 0.85 3u 0.85 3.005u 0.875)
+vsn sn 0 dc 0.85 pwl(0 0.85 3u 0.85 3.005u 0.825)
+xsrc sp sn inp inn 0 isemo_src
+vtmi tmi 0 {vdd}
+vrsti rsti 0 0
+xctl tmi rsti tm rst_n vdd 0 isemo_ctl
+xdut vdd 0 inp inn outp outn tm rst_n ita itb padp padn isemo
+iita 0 ita dc 0 pwl(0 0 3u 0 3.005u 0)
+iitb 0 itb dc 0
+rita ita 0 100meg
+ritb itb 0 100meg
+vpadp padp 0 0.85
+vpadn padn 0 0.85
+vap outp lp 0
+van outn ln 0
+xload lp ln vref vddl 0 isemo_load
+
+.control
+set num_threads=1
+save i(vap) i(van) i(vpadp) i(vpadn)
+tran 2n 8u 0 2n
+wrdata stab1.dat i(vap) i(van)
+alter @vsp[pwl] = [ 0 0.85 3u 0.85 3.005u 0.85 ]
+alter @vsn[pwl] = [ 0 0.85 3u 0.85 3.005u 0.85 ]
+alter @vref[pwl] = [ 0 0.85 3u 0.85 3.005u 0.90 ]
+tran 2n 8u 0 2n
+meas tran i0 find i(vap) at=2.9u
+meas tran imax max i(vap) from=3u to=8u
+meas tran imin min i(vap) from=3u to=8u
+let dev = max(abs(imax - i0), abs(imin - i0)) * 1e9
+echo "dev_outstep_na = $&dev"
+alter @vref[pwl] = [ 0 0.85 3u 0.85 3.005u 0.85 ]
+alter vtmi dc = 0
+alter @iita[pwl] = [ 0 20u 3u 20u 3.005u 25u ]
+alter iitb dc = 20u
+tran 2n 8u 0 2n
+wrdata stab3.dat i(vpadp) i(vpadn)
+.endc
+.end

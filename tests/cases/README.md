@@ -1,0 +1,6 @@
+# tests/cases
+
+Inputs written for the project's own tests (none taken from elsewhere):
+- garbled.dat: a wrdata file whose last value is text, which the reader must refuse.
+- ragged.dat: a wrdata file whose second row has fewer columns, which the reader must refuse.
+- swapped_scale.dat: a wrdata file with two samples out of time order, which the reader must refuse.
