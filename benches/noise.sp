@@ -3,10 +3,12 @@ ISEMO noise: input-referred noise, 1 kHz to 30 MHz, from .noise
 * output current I(vop) - I(von) is turned into a voltage by noiseless CCVS (1 kOhm each).
 * The input is one source vid in series with INP's 100 Ohm lead, so the gain that .noise uses
 * to refer the output to the input is this same bench's 2 Gm x 1 kOhm.
-* vn_uv: input-referred rms over 1 kHz-30 MHz. Also printed: the density at 1 kHz and 13 MHz,
+* vn_uv: input-referred rms over 1 kHz-30 MHz. ngspice's dec 20 sweep ends on its last grid
+* point, 28.2 MHz, so the stretch to 30 MHz is added at that point's density. Also printed: the density at 1 kHz and 13 MHz,
 * and the white estimate (13 MHz density over the band), whose difference from vn_uv is flicker.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/isemo.spice
+.include isemo_load.spice
 .param vdd=1.8
 .option num_threads=1
 
@@ -35,11 +37,14 @@ let d1k = inoise_spectrum[0] * 1e9
 let last = length(inoise_spectrum) - 1
 let d10m = inoise_spectrum[last - 7] * 1e9
 let white = d10m * sqrt(30e6 - 1e3) * 1e-3
+let dlast = inoise_spectrum[last]
+let tail2 = dlast * dlast * (30e6 - frequency[last])
+set tail2 = $&tail2
 set d1k = $&d1k
 set d10m = $&d10m
 set white = $&white
 setplot noise2
-let vn = inoise_total * 1e6
+let vn = sqrt(inoise_total * inoise_total + $tail2) * 1e6
 echo "vn_uv = $&vn"
 echo "vn_white_uv = $white"
 echo "dens_1k_nv = $d1k"

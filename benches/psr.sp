@@ -6,6 +6,7 @@ ISEMO psr: supply dependency 100 (dIout/dVDD)/Iin at 20 uA (stretch row)
 * dependency. reltol 1e-6.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/isemo.spice
+.include isemo_load.spice
 .param vdd=1.8
 .option num_threads=1
 .option reltol=1e-6 abstol=1e-15 vntol=1e-9

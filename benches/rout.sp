@@ -1,12 +1,16 @@
 ISEMO rout: output resistance of each output, NMOS and PMOS mirrors in parallel, 20 uA
 * Test mode (TM high, RST_N high): the tester forces ITA = ITB = 20 uA into the NMOS mirror
 * inputs, so every mirror runs at 20 uA, and PADP/PADN reach the internal outputs OP/ON (where
-* NMOS_B out1 and PMOS_A out, and NMOS_A out1 and PMOS_B out, sit in parallel). Each pad is
-* forced to 0.5, 0.85 and 1.2 V with 1 V ac; rout_mohm = 1/|I(pad)| at 1 kHz, in MOhm
-* (6 values). rout_op_mohm: the same at OUTP/OUTN in normal mode at the cell's own bias,
-* 0.85 V (a separate DUT instance in this deck).
+* NMOS_B out1 and PMOS_A out, and NMOS_A out1 and PMOS_B out, sit in parallel). Each pad in
+* turn is forced to 0.5, 0.85 and 1.2 V with 1 V ac while the other stays at 0.85 V with no ac
+* (each output's own resistance, 1/y11); rout_mohm = 1/Re(I(pad)) at 10 Hz (the real part, so the output capacitance does not count), in MOhm (6 values).
+* rout_dm_mohm: both pads driven in antiphase at 0.85 V (the differential use in the filter,
+* where OUT2's cascode, sharing K with OUT1 of the other output, couples the two outputs).
+* rout_op_mohm: each output alone at OUTP/OUTN in normal mode at the cell's own bias, 0.85 V
+* (a separate DUT instance in this deck).
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/isemo.spice
+.include isemo_load.spice
 .param vdd=1.8
 .option num_threads=1
 
@@ -28,7 +32,7 @@ rop outp vref 10k
 ron outn vref 10k
 vref vref 0 0.85
 vpadp padp 0 dc 0.85 ac 1
-vpadn padn 0 dc 0.85 ac 1
+vpadn padn 0 dc 0.85 ac 0
 
 * --- normal-mode DUT at its own bias, outputs forced at 0.85 V
 vtmi2 tmi2 0 {vdd}
@@ -40,25 +44,42 @@ ritb2 itb2 0 100meg
 vpadp2 padp2 0 0.85
 vpadn2 padn2 0 0.85
 vo2p outp2 0 dc 0.85 ac 1
-vo2n outn2 0 dc 0.85 ac 1
+vo2n outn2 0 dc 0.85 ac 0
 
 .control
 set num_threads=1
 save i(vpadp) i(vpadn) i(vo2p) i(vo2n)
+* PADP driven, PADN held
 foreach vpad 0.5 0.85 1.2
   alter vpadp dc = $vpad
-  alter vpadn dc = $vpad
-  ac lin 1 1k 1k
-  let rp = 1 / mag(i(vpadp)) / 1e6
-  let rn = 1 / mag(i(vpadn)) / 1e6
+  ac lin 1 10 10
+  let rp = 1 / abs(real(i(vpadp))) / 1e6
   echo "rout_mohm = $&rp"
-  echo "rout_mohm = $&rn"
-  if $vpad = 0.85
-    let rop = 1 / mag(i(vo2p)) / 1e6
-    let ron = 1 / mag(i(vo2n)) / 1e6
-    echo "rout_op_mohm = $&rop"
-    echo "rout_op_mohm = $&ron"
-  end
 end
+ac lin 1 10 10
+let rop = 1 / abs(real(i(vo2p))) / 1e6
+echo "rout_op_mohm = $&rop"
+* PADN driven, PADP held
+alter vpadp dc = 0.85
+alter vpadp ac = 0
+alter vpadn ac = 1
+alter vo2p ac = 0
+alter vo2n ac = 1
+foreach vpad 0.5 0.85 1.2
+  alter vpadn dc = $vpad
+  ac lin 1 10 10
+  let rn = 1 / abs(real(i(vpadn))) / 1e6
+  echo "rout_mohm = $&rn"
+end
+ac lin 1 10 10
+let ron = 1 / abs(real(i(vo2n))) / 1e6
+echo "rout_op_mohm = $&ron"
+* both pads in antiphase at 0.85 V
+alter vpadn dc = 0.85
+alter vpadp ac = 1
+alter @vpadn[acphase] = 180
+ac lin 1 10 10
+let rdm = 1 / abs(real(i(vpadp))) / 1e6
+echo "rout_dm_mohm = $&rdm"
 .endc
 .end

@@ -5,10 +5,12 @@ ISEMO tm: test mode, pad readings against the internal probe
 * isemo_mirn whose OUT2 feeds an isemo_mirp), fed by an equal tester current, its outputs forced
 * at the pad voltage through ammeters. terr_diff_pts = pad error minus probe error, in points of
 * 100 (Iout - Iin)/Iin, at 2, 20 and 50 uA for both pads (6 values). drop_*_mv: each pad
-* switch's drop. tm_rout: with ITA = ITB = 20 uA, rout_dev_pct = 100 (Rdc - Rac)/Rac, where Rdc
-* comes from the DC pad currents at 0.80 and 0.90 V and Rac from .ac at 0.85 V (both pads).
+* switch's drop. tm_rout: with ITA = ITB = 20 uA, rout_dev_pct = 100 (Rdc - Rac)/Rac for each
+* pad in turn (the other held at 0.85 V), where Rdc comes from the DC pad currents at 0.80 and
+* 0.90 V and Rac from .ac at 0.85 V, as benches/rout.sp takes it.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/isemo.spice
+.include isemo_load.spice
 .param vdd=1.8
 .option num_threads=1
 .option reltol=1e-6 abstol=1e-15 vntol=1e-9
@@ -29,7 +31,7 @@ rop outp vref 10k
 ron outn vref 10k
 vref vref 0 0.85
 vpadp padp 0 dc 0.85 ac 1
-vpadn padn 0 dc 0.85 ac 1
+vpadn padn 0 dc 0.85 ac 0
 
 * internal probe: the read chain alone
 xpb vdd 0 pvbp pvbn isemo_bias
@@ -60,33 +62,39 @@ foreach iu 2e-6 20e-6 50e-6
   echo "drop_pn_mv = $&dropn"
   echo "drop_pp_mv = $&dropp"
 end
-* tm_rout: both sides at 20 uA
+* tm_rout: both sides at 20 uA; PADP first (PADN held at 0.85 V), then PADN
 alter iita dc = 20e-6
 alter iitb dc = 20e-6
-ac lin 1 1k 1k
-let racp = 1 / mag(i(vpadp))
-let racn = 1 / mag(i(vpadn))
+ac lin 1 10 10
+let racp = 1 / abs(real(i(vpadp)))
 set racp = $&racp
-set racn = $&racn
 alter vpadp dc = 0.80
-alter vpadn dc = 0.80
 op
 let ip1 = i(vpadp)
-let in1 = i(vpadn)
 set ip1 = $&ip1
-set in1 = $&in1
 alter vpadp dc = 0.90
-alter vpadn dc = 0.90
 op
 let rdcp = 0.1 / abs(i(vpadp) - $ip1)
-let rdcn = 0.1 / abs(i(vpadn) - $in1)
 let devp = 100 * (rdcp - $racp) / $racp
-let devn = 100 * (rdcn - $racn) / $racn
 echo "rout_dev_pct = $&devp"
-echo "rout_dev_pct = $&devn"
 let rdcpm = rdcp / 1e6
-let rdcnm = rdcn / 1e6
 echo "rout_dc_mohm = $&rdcpm"
+alter vpadp dc = 0.85
+alter vpadp ac = 0
+alter vpadn ac = 1
+ac lin 1 10 10
+let racn = 1 / abs(real(i(vpadn)))
+set racn = $&racn
+alter vpadn dc = 0.80
+op
+let in1 = i(vpadn)
+set in1 = $&in1
+alter vpadn dc = 0.90
+op
+let rdcn = 0.1 / abs(i(vpadn) - $in1)
+let devn = 100 * (rdcn - $racn) / $racn
+echo "rout_dev_pct = $&devn"
+let rdcnm = rdcn / 1e6
 echo "rout_dc_mohm = $&rdcnm"
 .endc
 .end
