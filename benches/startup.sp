@@ -6,6 +6,9 @@ ISEMO startup: bias and mirror start-up after a supply ramp
 * final value, which shows that all four mirrors run (a dead mirror leaves 20 uA on its output);
 * the tails are inside the DUT's supply current. The post command
 * (isemo.measure settle) prints t_settle_us for each, from files su1_*.dat and su2_*.dat.
+* First, an operating point started with every mirror's K at 0 V (.nodeset, the dead state of
+* DR-3) at the full supply: k_*_v print where each K ends and op_outp_ua/op_outn_ua the output
+* currents (about 0 when all four mirrors run; about +-20 uA when one is dead).
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/isemo.spice
 .include isemo_load.spice
@@ -13,8 +16,9 @@ ISEMO startup: bias and mirror start-up after a supply ramp
 .option num_threads=1
 
 .param tramp=10u
-vdd  vdd  0 dc 0 pwl(0 0 {tramp} {vdd})
-vddl vddl 0 dc 0 pwl(0 0 {tramp} {vdd})
+* the DC value serves the operating point below; the transients (uic) start from the PWL's 0 V
+vdd  vdd  0 dc {vdd} pwl(0 0 {tramp} {vdd})
+vddl vddl 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 vref vref 0 0.85
 vsp sp 0 0.85
 vsn sn 0 0.85
@@ -31,10 +35,24 @@ rpadn padn vref 100meg
 vap outp lp 0
 van outn ln 0
 xload lp ln vref vddl 0 isemo_load
+.nodeset v(xdut.xmn_a.k)=0 v(xdut.xmn_b.k)=0 v(xdut.xmp_a.k)=0 v(xdut.xmp_b.k)=0
 
 .control
 set num_threads=1
-save i(vdd) i(vap) i(van)
+save i(vdd) i(vap) i(van) v(xdut.xmn_a.k) v(xdut.xmn_b.k) v(xdut.xmp_a.k) v(xdut.xmp_b.k)
+op
+let kna = v(xdut.xmn_a.k)
+let knb = v(xdut.xmn_b.k)
+let kpa = v(xdut.xmp_a.k)
+let kpb = v(xdut.xmp_b.k)
+let iop = i(vap) * 1e6
+let ion = i(van) * 1e6
+echo "k_mirn_a_v = $&kna"
+echo "k_mirn_b_v = $&knb"
+echo "k_mirp_a_v = $&kpa"
+echo "k_mirp_b_v = $&kpb"
+echo "op_outp_ua = $&iop"
+echo "op_outn_ua = $&ion"
 tran 10n 40u 0 20n uic
 let idd = -i(vdd)
 wrdata su1_idd.dat idd
