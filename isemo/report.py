@@ -1,0 +1,123 @@
+"""The results table of README.md, from a sign-off run's spec/values.csv and the limits file.
+
+    python3 -m isemo.report build/signoff/isemo/spec/values.csv signoff/isemo.limits.toml [--readme README.md]
+
+For each row of the limits file it gives the worst value at each corner (the value with the
+least margin to the row's limits), whether it is met, and where it came from (schematic or
+extracted, as values.csv says). With --readme it rewrites the part of README.md between the
+markers `<!-- results begin -->` and `<!-- results end -->`; otherwise it prints the table.
+A missing or garbled file is an error (exit status 2), never an empty table.
+"""
+
+import argparse
+import csv
+import sys
+import tomllib
+from pathlib import Path
+
+BEGIN, END = "<!-- results begin -->", "<!-- results end -->"
+
+
+class ReportError(Exception):
+    pass
+
+
+def margin(value, low, high):
+    """Distance inside the limits (negative outside): the smaller of the two sides."""
+    sides = [value - low] if low is not None else []
+    sides += [high - value] if high is not None else []
+    if not sides:
+        raise ReportError("a row with neither min nor max has no margin")
+    return min(sides)
+
+
+def worst(values, low, high):
+    """The value with the least margin; the first such where two tie."""
+    values = list(values)
+    if not values:
+        raise ReportError("no values to choose from")
+    return min(values, key=lambda value: margin(value, low, high))
+
+
+def read_values(path):
+    path = Path(path)
+    if not path.is_file():
+        raise ReportError(f"{path}: no such file (run `signoff run` first)")
+    table = {}
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value", "netlist"} <= set(reader.fieldnames):
+            raise ReportError(f"{path}: not a spec/values.csv (columns {reader.fieldnames})")
+        for number, record in enumerate(reader, 2):
+            try:
+                value = float(record["value"])
+            except (TypeError, ValueError):
+                raise ReportError(f"{path}:{number}: value {record['value']!r} is not a number") from None
+            corner = record["where"].split(",")[0].split(" ")[0]
+            table.setdefault(record["row"], {}).setdefault(corner, []).append((value, record["netlist"]))
+    if not table:
+        raise ReportError(f"{path}: holds no values")
+    return table
+
+
+def rows_of(limits_path):
+    try:
+        limits = tomllib.loads(Path(limits_path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ReportError(f"{limits_path}: {error}") from None
+    return [spec for spec in limits.get("spec", [])], [corner["name"] for corner in limits.get("corner", [])]
+
+
+def table(values_path, limits_path, run_name):
+    values = read_values(values_path)
+    specs, corners = rows_of(limits_path)
+    lines = [f"Figures from {run_name}; each cell is the worst value at that corner (schematic unless "
+             "marked extracted); - means the row is not judged there or was not measured.", "",
+             "| row | limit | " + " | ".join(corners) + " | status |",
+             "|---|---|" + "---|" * len(corners) + "---|"]
+    for spec in specs:
+        low, high = spec.get("min"), spec.get("max")
+        limit = " to ".join(str(x) for x in (low, high) if x is not None) if low is not None and high is not None else (
+            f">= {low}" if low is not None else f"<= {high}")
+        cells, met = [], True
+        found = values.get(spec["name"], {})
+        for corner in corners:
+            if corner not in found:
+                cells.append("-")
+                continue
+            value = worst([v for v, _ in found[corner]], low, high)
+            netlist = {n for _, n in found[corner]}
+            met = met and margin(value, low, high) >= 0
+            cells.append(f"{value:.4g}" + (" (extracted)" if "layout" in netlist or "extracted" in netlist else ""))
+        status = ("stretch, " if spec.get("stretch") else "") + ("not measured" if not found else "met" if met else "missed")
+        lines.append(f"| {spec['name']} ({spec.get('unit', '')}) | {limit} | " + " | ".join(cells) + f" | {status} |")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m isemo.report")
+    parser.add_argument("values")
+    parser.add_argument("limits")
+    parser.add_argument("--readme")
+    parser.add_argument("--run", default="`signoff run signoff/isemo.toml`")
+    args = parser.parse_args(argv)
+    try:
+        text = table(args.values, args.limits, args.run)
+        if args.readme:
+            readme = Path(args.readme).read_text()
+            if BEGIN not in readme or END not in readme:
+                raise ReportError(f"{args.readme}: no {BEGIN} ... {END} markers")
+            head, rest = readme.split(BEGIN, 1)
+            tail = rest.split(END, 1)[1]
+            note = "<!-- generated by python3 -m isemo.report from the run's spec/values.csv; do not edit -->"
+            Path(args.readme).write_text(f"{head}{BEGIN}\n{note}\n{text}\n{END}{tail}")
+        else:
+            print(text)
+    except ReportError as error:
+        print(f"isemo.report: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -36,7 +36,8 @@ outputs both sit at 0.85 V common mode, so one cell drives the next.
 
 ## Results at typical
 
-RESULTS_TABLE
+<!-- results begin -->
+<!-- results end -->
 
 ## Tools this project needs
 
