@@ -133,20 +133,20 @@ echo "noise_out1_1k_100meg_na_rms = $&tot"
 setplot const
 alter iac ac = 0
 
-* ---- step 20 -> 25 -> 20 uA (1 ns edges), OUT1 into 2 pF + 10 kOhm ---------------------------
+* ---- step 20 -> 25 -> 20 uA (1 ns edges), OUT1 into 2 pF + 10 kOhm; 0.1 ns steps resolve the peak -
 * the transients keep only what their measures read
 save i(vfo1) i(vfo2) i(vamin) v(xdut.k) v(xdut.x) v(xdut.g1) v(xdut.d1) v(xdut.su)
 option reltol=1e-4
 alter rld = 10k
 alter vld dc = 1.05
-alter istp pulse = [ 0 5e-6 1e-6 1e-9 1e-9 2e-6 20e-6 ]
-tran 1n 6u
+alter istp pulse = [ 0 5e-6 0.3e-6 1e-9 1e-9 0.7e-6 20e-6 ]
+tran 0.1n 1.6u 0 0.1n
 let io = -i(vfo1)
-meas tran i0 find io at=0.99e-6
-meas tran ihi max io from=1e-6 to=3e-6
-meas tran i1 find io at=2.99e-6
-meas tran ilo min io from=3e-6 to=6e-6
-meas tran i2 find io at=5.99e-6
+meas tran i0 find io at=0.29e-6
+meas tran ihi max io from=0.3e-6 to=1.0e-6
+meas tran i1 find io at=0.99e-6
+meas tran ilo min io from=1.0e-6 to=1.6e-6
+meas tran i2 find io at=1.59e-6
 let osu = 100*(ihi-i1)/(i1-i0)
 let osd = 100*(i2-ilo)/(i1-i2)
 echo "overshoot_up_pct = $&osu"

@@ -8,10 +8,12 @@
 * OUT2 : second cascode output on the same K, into the PMOS mirror's input (about VDD - 0.3 V)
 * VBN/VBP : bias gate voltages (nfet W2/L2 and pfet W8/L2 units sink/source 5 uA at tt)
 * Supply current (tt, 1.8 V, IN 20 uA): ~57 uA from VDD besides the IN/OUT1/OUT2 currents.
+* IN sits ~0.36 V (20 uA) to ~0.62 V (50 uA) at tt; it is clamped to VDD + 0.6 V by xmjc (DC only).
 *
 * Internal nets: d1 (M1 drain), g1 (mirror gate), x (M2 drain), x2 (M2' drain), k (cascode
 * gate), xr (M5A drain, replica of x), y (M5K drain), bb (M5B gate, dependent-source mirror),
-* t1/t2 (top nodes of the D1-side and X-side shifters), gk (M5K gate), su/sd (start-up),
+* t1/t2 (top nodes of the D1-side and X-side shifters), gk (M5K gate), su/sd (start-up), zd
+* (Zobel midpoint),
 * flN_1/flN_2 (inside the floor stacks).
 *
 * Units: the matched lvt mirror unit is W=2.5 L=4 (10 um2); M1, M2, M2' are 4 units each (40 um2,
@@ -19,14 +21,18 @@
 * The X-side shifter is 1/6 of the D1-side one (one unit against six), at equal density.
 .subckt isemo_mirn VDD VSS VBP VBN IN OUT1 OUT2
 
-* --- D1-G1 loop damping: Rd between IN and M1's drain, Cd on IN ----------------------------------
-* The shifter has two poles near 100-150 MHz (t1, and g1 = C_G1 ~0.8 pF on 0.65 mS), while IN
-* alone (0.1 pF) would put the loop's crossover near 250 MHz: overshoot ~80%. Rd (~9.9 kOhm)
-* drops D1 by Rd*i1 inside the loop (local feedback, no integrator: damping) and Cd (~0.1 pF)
-* lowers the crossover. Step overshoot 3.5% at tt (6.2% ss_cold) costs 12.5 deg at 10 MHz (tt). DC:
-* IN sits Rd*I above D1 (0.20 V at 20 uA, 0.50 V at 50 uA), outside every matched device's path.
-xrd  IN d1 VSS sky130_fd_pr__res_high_po_0p35 l=9
-xcd  IN VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* --- D1-G1 loop damping: Rd between IN and M1's drain, Zobel Cd + Rz from IN to VSS -------------
+* Seen from IN the loop is 1/gm1 + Rd in series with an inductance (tau_t1 + tau_g1)/gm1 (the
+* shifter's two poles, ~100-200 MHz); with the pair's drain (~0.1 pF) alone it rings, and in test
+* mode, where IN sees only the switch and the tester (~0.03 pF), even harder. Cd (~0.2 pF) sets a
+* floor on the input capacitance, so the damping no longer hangs on the outside node, and Rz in
+* series with it (the Zobel of an inductive source, Rz ~6.6 kOhm) takes the resonance's energy,
+* which lets Rd drop to ~2.3 kOhm: IN sits only Rd*I above D1 (0.05 V at 20 uA, 0.12 V at 50 uA;
+* IN ~0.62 V at 50 uA). Step overshoot (tt) 1.9% with 0.1 pF outside, 2.1% with 0.03 pF (7.8% at
+* ss 0 C, nominal res); lag 10.3 deg at 10 MHz with 0.1 pF outside (see NOTES.md).
+xrd  IN d1 VSS sky130_fd_pr__res_high_po_0p35 l=2
+xcd  IN zd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xrz  zd VSS VSS sky130_fd_pr__res_high_po_0p35 l=6
 
 * --- matched mirror units, nfet_01v8_lvt W=2.5 L=4 ---------------------------------------------
 * Vov ~0.25 V at 20 uA (Vdsat 0.22 V), L=4 for rds; lvt keeps the shifter's top node low (DR-5).
@@ -85,8 +91,9 @@ xm5c6 k  bb VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=
 * 2 to 50 uA (DR-6). The floor keeps the shifter alive while bb is dead (start-up); at IN = 0 it
 * alone sets Vsh (~0.2 V), which holds M2 near off: a floor of one L=15 device (~90 nA) left
 * 11 nA in an idle side's OUT1 at ff_hot, the stack of three 3 nA.
-* Down: six nfet_01v8_lvt followers W=10 L=0.35 (weak inversion, L at the lvt minimum for the
-* least gate load on t1), 5 uA each from VBN units: 30 uA, gm ~0.65 mS into C_G1 ~0.8 pF (DR-4).
+* Down: six nfet_01v8_lvt followers W=5 L=0.35 (weak inversion, L at the lvt minimum; W=5 rather
+* than 10 halves their gate load on t1, which damps the loop better, for ~25 mV more VGS: t1 stays
+* 0.13 V below VDD at 50 uA, 1.71 V, 0 C), 5 uA each from VBN units: 30 uA into C_G1 ~0.8 pF.
 xpf1 VSS d1 t1 t1 sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xpf2 VSS d1 t1 t1 sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xpf3 VSS d1 t1 t1 sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -123,12 +130,12 @@ xpl5c t1 VBP fl5_2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 p
 xpl6a fl6_1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpl6b fl6_2 VBP fl6_1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpl6c t1 VBP fl6_2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnf1 VDD t1 g1 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xnf2 VDD t1 g1 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xnf3 VDD t1 g1 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xnf4 VDD t1 g1 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xnf5 VDD t1 g1 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xnf6 VDD t1 g1 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xnf1 VDD t1 g1 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xnf2 VDD t1 g1 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xnf3 VDD t1 g1 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xnf4 VDD t1 g1 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xnf5 VDD t1 g1 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xnf6 VDD t1 g1 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xnb1 g1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnb2 g1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnb3 g1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -144,7 +151,7 @@ xptx2 t2 bb VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=
 xplxa flx_1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xplxb flx_2 VBP flx_1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xplxc t2 VBP flx_2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnfx VDD t2 gk VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xnfx VDD t2 gk VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xnbx gk VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * --- start-up on K (DR-3) -----------------------------------------------------------------------
@@ -159,4 +166,14 @@ xms  sd g1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.4
 xmw  bb su sd VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmpu su VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmdet su k VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* D1-G1 dead state (DR-3 in .op too): with G1 at 0, M1 off and D1 pulled up by the input,
+* the pfet followers are off and nothing lifts G1 (an ideal input source then finds an .op with
+* IN at kilovolts). xmcl lifts G1 whenever D1 rises above G1 by a VT; running, D1 sits Vsh
+* (0.2-0.5 V) below G1, so it is off (VGS <= -0.2 V, fA) and adds nothing to the matched path.
+xmcl VDD d1 g1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* xmcl alone does not hold at DC when IN is fed by an ideal current source: IN then climbs to
+* kilovolts, where every gate-driven device (xmcl too) is off by mobility degradation. xmjc, an
+* off pfet whose drain junction (p+ on IN, well at VDD) conducts above VDD + 0.6 V, caps IN there,
+* so xmcl sees D1 - G1 ~ 2 V and lifts G1. Running, the junction is reverse biased (pA, ~2 fF).
+xmjc IN VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends isemo_mirn

@@ -1,6 +1,6 @@
 * isemo_vi: degenerated PMOS V-I converter of ISEMO.
-* INP/INN at 0.85 V common mode -> nfet_01v8_lvt source followers (15 uA each, three VBN units)
-* -> gates GP/GN at about 0.33 V -> pfet_01v8 pair in source-tied wells -> R_deg (res_high_po) in
+* INP/INN at 0.85 V common mode -> nfet_01v8_lvt source followers (17.5 uA each, degenerated sinks)
+* -> gates GP/GN at about 0.35 V -> pfet_01v8 pair in source-tied wells -> R_deg (res_high_po) in
 * two halves between the two sources, with the 40 uA tail (eight VBP units) at the centre tap SC,
 * and C_lead (cap_mim_m3_1) across R_deg. The drains source the side currents I0 +- i (I0 = 20 uA)
 * into the NMOS mirror inputs (about 0.3 V): DA is the drain of the device driven from INN, so DA
@@ -14,22 +14,44 @@
 * the output difference; with two separate 20 uA tails it was 16 nV/rtHz of the 29 nV/rtHz white
 * input noise. Its cost is I0*R_deg/2 = 0.11 V of headroom, which the source-tied wells give back
 * (VSG 0.1 V lower than with the bulk at VDD).
-* Supply: 40 uA tail + 2 x 15 uA followers = 70 uA (68.4 uA at tt).
+* Supply: 40 uA tail + 2 x 17.5 uA followers + 5 uA sink reference = 80 uA.
 .subckt isemo_vi VDD VSS INP INN VBP VBN DA DB
+* VBN is no longer used inside (the sinks take their reference from a VBP unit); the port stays.
 
-* Input followers. lvt for the lowest VGS: W/L = 48/0.5 at 15 uA (weak inversion, gm 0.33 mS)
-* gives VGS 0.52 V (tt) to 0.56 V (ss_cold) with its body effect, so the gates sit at 0.29-0.39 V:
-* the follower sinks keep VDS >= 0.23 V at the -75 mV peak (ss_cold) and the tail VSD >= 0.29 V.
-* Wider would lift the gates a little more at the cost of input capacitance (41 fF now).
-xmfp VDD INP GP VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
-xmfn VDD INN GN VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
-* Follower sinks: three VBN units each (3 x 5 uA), separate instances.
-xmsp1 GP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmsp2 GP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmsp3 GP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmsn1 GN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmsn2 GN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmsn3 GN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Input followers. lvt for the lowest VGS: W/L = 96/0.5 at 17.5 uA (weak inversion) puts the gates
+* at 0.32 V (ss_cold) to 0.40 V (ff_hot), 20 mV above a 48 um device, for the degenerated sinks'
+* headroom. Their channel noise (i/gm_f) is the V-I's third term after R_deg and the pair;
+* 17.5 uA instead of 15 uA lowers it by 8%. Input capacitance about 80 fF.
+xmfp VDD INP GP VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=0.5 ad=27.84 as=27.84 pd=192.58 ps=192.58
+xmfn VDD INN GN VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=0.5 ad=27.84 as=27.84 pd=192.58 ps=192.58
+
+* Follower sinks, degenerated: seven nfet_01v8 8/1 (2.5 uA each) per side over one res_high_po
+* (l = 7.43 um, 0.13 V at tt). Their noise current is about 4kT/R_s: less than a third of the
+* power of three plain 2/2 units (which sat near gm/Id 10 with no degeneration); the sink output
+* resistance also rises, so the followers' gain is a little higher. Local reference: one VBP
+* unit (5 uA) into two of the same devices over 26 um (2 x 2.5 uA, same drop): its noise is
+* common to both sides and leaves the difference. Headroom: the sinks keep VDS >= 0.13 V at the
+* -75 mV input peak at 1.71 V, ss_cold (gate 0.32 V, resistor 0.12 V).
+xmbr1 BR VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmbd1 BR BR BRS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmbd2 BR BR BRS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrbd BRS VSS VSS sky130_fd_pr__res_high_po_0p35 l=26
+xmsp1 GP BR SSP VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmsp2 GP BR SSP VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmsp3 GP BR SSP VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmsp4 GP BR SSP VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmsp5 GP BR SSP VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmsp6 GP BR SSP VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmsp7 GP BR SSP VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrsp SSP VSS VSS sky130_fd_pr__res_high_po_0p35 l=7.43
+xmsn1 GN BR SSN VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmsn2 GN BR SSN VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmsn3 GN BR SSN VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmsn4 GN BR SSN VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmsn5 GN BR SSN VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmsn6 GN BR SSN VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmsn7 GN BR SSN VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrsn SSN VSS VSS sky130_fd_pr__res_high_po_0p35 l=7.43
 
 * PMOS pair, each in its own source-tied well: no body effect, so Gm = 2A/(R_deg + 2/gm1) with no
 * process-dependent gmb term, and VSG is about 0.1 V lower. W/L = 160/0.5 at 20 uA: gm/Id 17
@@ -41,9 +63,9 @@ xm1 DB GP SP SP sky130_fd_pr__pfet_01v8 w=160 l=0.5 ad=46.4 as=46.4 pd=320.58 ps
 xm2 DA GN SN SN sky130_fd_pr__pfet_01v8 w=160 l=0.5 ad=46.4 as=46.4 pd=320.58 ps=320.58
 
 * R_deg in two halves (SP-SC, SN-SC, 5.57 kOhm each at tt): res_high_po 0.69 um wide, the type
-* and width of isemo_bias's Rb, so gm1*R_deg is fixed. l sets Gm = 100 uS at tt.
-xrdga SP SC VSS sky130_fd_pr__res_high_po_0p69 l=10.7
-xrdgb SN SC VSS sky130_fd_pr__res_high_po_0p69 l=10.7
+* and width of isemo_bias's Rb, so gm1*R_deg is fixed. l sets Gm = 100 uS at tt (10.77 um: 97.8 uS in the whole cell, as before).
+xrdga SP SC VSS sky130_fd_pr__res_high_po_0p69 l=10.77
+xrdgb SN SC VSS sky130_fd_pr__res_high_po_0p69 l=10.77
 * Tail at the centre tap: eight VBP units (8 x 5 uA), separate instances. VSD 0.42 V at tt,
 * 0.29-0.31 V at 1.71 V, ss_cold (Vdsat 0.15-0.17 V); the centre tap does not move with the
 * differential signal.
@@ -56,9 +78,10 @@ xmt6 SC VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=
 xmt7 SC VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmt8 SC VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* C_lead across R_deg: its zero 1/(2 pi R_deg C_lead) takes back excess phase at 10 MHz (the
-* pole sits (1 + gm1*R_deg/2) times higher). 9 x 9 um = 0.167 pF at tt: zero at 85 MHz, takes
-* back 4.3 degrees (V-I alone 4.75 degrees lag without it, 0.45 with it). 11 x 11 um puts the
-* zero near 57 MHz. the one size to change once the mirrors' phase is measured.
-xclead SP SN sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+* C_lead across R_deg: its zero 1/(2 pi R_deg C_lead) gives lead at 10 MHz (the pole sits
+* (1 + gm1*R_deg/2) times higher). 12 x 12 um (about 0.29 pF): zero near 50 MHz. Alone the V-I
+* then leads; in the whole cell it takes back about 3 degrees of the mirrors' lag at 10 MHz with
+* |Gm(10 MHz)/Gm(1 MHz)| 0.95-1.00 over the corners. 15 x 15 um takes back about 7 degrees but
+* lifts |Gm| by 30% at 30 MHz: size to revisit once the mirrors' own phase is fixed.
+xclead SP SN sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 .ends isemo_vi

@@ -30,6 +30,20 @@ missed). Figures are schematic unless marked; each names the run that made it.
   capacitance). Fix: 160/0.5, 4.75 deg, 1% less gm1; C_lead (0.167 pF, zero at 85 MHz) takes the
   rest back.
 
+- **Noise of the follower sinks (whole cell 251 uV at tt, limit 200).** The V-I took 27% of the
+  cell's noise power, and its follower sinks (VBN units, Vov 0.2 V) gave 10.9 of its 24 nV/rtHz.
+  Fix: each sink is seven nfet_01v8 8/1 over one res_high_po (0.13 V drop), biased from a local
+  reference whose noise is common to both sides; followers 96/0.5 at 17.5 uA. V-I 117 uV alone,
+  whole cell 238 uV (`signoff sim ... noise --corner tt`). The rest of the V-I's noise is set by
+  Gm (R_deg halves 58 uV each, pair 37 uV each).
+- **HD3 of the pair (attempts on the thd row).** Whole-cell THD -47.2 dBc at tt and -44.6 at
+  ss_cold is the pair's log law with a loop gain of only 1.9. Tried, whole cell, tt/ss_cold:
+  pair 320/0.5, 320/1, 160/0.35 with R_deg retuned (-47.1 to -46.5 at tt, phase up to 33 deg);
+  copies of the pair devices feeding the opposite follower (-46.1/-43.6: they take signal from
+  the outputs); copies on their own resistor (-47.05/-44.48: they cancel only the linear part);
+  ideal followers (-47.19/-44.63: the followers add nothing). Not reached: -52 dBc needs 25 uA
+  per side (moves the mirror bias) or a cubic cancellation that costs about 40 uA or its noise.
+
 ## Benches and measurement
 - **.noise stops short of 30 MHz.** A dec 20 sweep from 1 kHz ends on its last grid point,
   28.2 MHz, and the integrated total stops there. Fix: benches/noise.sp adds the stretch to
