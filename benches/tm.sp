@@ -33,9 +33,11 @@ vref vref 0 0.85
 vpadp padp 0 dc 0.85 ac 1
 vpadn padn 0 dc 0.85 ac 0
 
-* internal probe: the read chain alone
+* internal probe: the read chain alone, fed as the pad path is: the same tester current with
+* the same 100 MOhm tester termination (which takes about 2.8 nA at the input's 0.28 V)
 xpb vdd 0 pvbp pvbn isemo_bias
 ipin vdd pin 20u
+rpin pin 0 100meg
 xpn vdd 0 pvbp pvbn pin po1 po2 isemo_mirn
 xpp vdd 0 pvbp pvbn po2 pop isemo_mirp
 vpo1 po1 0 0.85

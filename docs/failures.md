@@ -44,11 +44,69 @@ missed). Figures are schematic unless marked; each names the run that made it.
   ideal followers (-47.19/-44.63: the followers add nothing). Not reached: -52 dBc needs 25 uA
   per side (moves the mirror bias) or a cubic cancellation that costs about 40 uA or its noise.
 
+## NMOS mirror (isemo_mirn)
+- **D1-G1 loop rang at 100 MHz** (first build: |I(OUT1)/I(IN)| peaking 21, 80-90% overshoot,
+  blk_isemo_mirn.sp at tt): the shifter's two poles (t1 and the 0.8 pF of mirror gates) sat below
+  the loop's crossover with 0.1 pF on IN. Fix: a resistor Rd between IN and D1 (local feedback)
+  and a capacitor on IN; the damping is paid in phase at 10 MHz (table in the block's notes).
+  A zero from Rd does not cancel the G1 pole: in the closed loop it comes back as a pole.
+- **Fixed shift: D1 too low at 2 uA and an idle leak of 62-88 nA.** With IN = 0 the fixed shift
+  kept G1 at 0.37 V and M2 in subthreshold. Fix: the shifter's current tracks I(IN) (from the
+  dependent-source mirror) with a floor of three long pfets in series (~30 nA): idle leak
+  0.06 nA at tt, 3.2 nA at ff_hot.
+- **Dead state at DC (whole cell, terr at ss_cold: -100% from 10 uA up; one mismatch sample
+  at tt).** In .op the input node went to kV with G1 = 0: every device driven through its gate
+  was off, so nothing lifted G1. Fix: a device that lifts G1 whenever D1 is a threshold above it
+  (off in operation) and an off pfet whose junction clamps IN at VDD + 0.6 V: 0 of 60 seeded
+  ss_cold samples dead (was 3 of 60 with the first device alone).
+- **Test-mode ringing.** In test mode IN sees only about 0.03 pF (no pair drain), and the NMOS
+  step overshot 17-26% (whole-cell stab bench, PADN). Fix: the damping network belongs to the
+  mirror: 0.2 pF MIM plus 6.6 kOhm to VSS on IN, Rd 9.9 -> 2.3 kOhm: 5.2-6.2% at every corner,
+  and IN sits 0.36-0.41 V at 20 uA (was 0.51 V, 1.05 V at 50 uA on ss_hot).
+- **A pfet W=0.42 L=20 aborts at ss** (BSIM4 bin: "Pclm is not positive"). Fix: L=15.
+- **Noise attempt: higher Vov.** Matched units W1.5 L4 (gm/Id 5.6): mirror noise 3.0 -> 2.57
+  pA/rtHz, but the shifter's top node reached VDD at 50 uA, 1.71 V, 0 C (terr -1.65%) and Rout
+  at OUT1 = 0.5 V fell to 0.66 MOhm at ss_hot. Rejected.
+- **Noise attempt: source degeneration of the 14 matched units** (res_high_po_0p35 per unit,
+  whole cell at tt with the round-2 cells): per-unit l = 6 / 10 / 19 um gave noise 219 / 212 /
+  200.5 uV (was 240), phase at 10 MHz 15.8 / 17.3 / 20.7 deg (was 13.3), terr_mc_n 1.89% at
+  l = 19 (was 2.83%), but at l = 19 the 50 uA point fails (-4.2%: the shifter runs out of
+  headroom). The noise row and the phase row pull against each other here: the degenerated
+  devices slow the D1-G1 loop.
+
+## PMOS mirror (isemo_mirp)
+- **Two lvt followers as the shifter** (first cut): 1.03-1.04 V of shift at every current (the
+  body effect of both cancels the tracking), VSD1 0.086 V at 2 uA, terr 7.9% at 2 uA on tt.
+  Fix: one follower plus a resistor drop with a tracking part.
+- **Sinks of different widths** (W 1.5 against W 12): the narrow-width effect made the X shift
+  25 mV smaller, terr 0.2-0.5% at tt. Fix: every ratioed sink is the same unit.
+- **A W 300 follower** put 0.27 pF on D1: 15 deg at 10 MHz. Fix: W 70 L 0.35 at more current.
+- **Start-up as a diode from K** left a neutral equilibrium that the loop left only through
+  M5C's channel-length modulation, 7-9 us after the ramp. Fix: a current-sensed start-up
+  (detector on the replica branch against a 50 nA pull-up), pA once running.
+- **Idle leak 123 nA at tt, 587 nA at ff_hot** (tm_terr -6.3 to -49 points at 2 uA): with
+  IN = 0 the start-up pulls K down, M3 pulls X to OUT and M2 sits at VSG = Vsh(0) = 0.93 V
+  because the fixed shifter bias never collapses. Fix: an idle gate (the start-up detector's
+  inverted signal) opens the fixed sinks' sources: 1.7 pA at tt, 15 pA at ff_hot; tm_terr
+  -0.15 to -0.22 points.
+- **terr at 2 uA on the hot corners** (20.3% at ff_hot, 4.8% at ss_hot, first cut): the shift's
+  fixed part, from the constant-gm bias, grows with temperature and at the low-resistor corner
+  while M1's VSG falls. Attempt 2: more tracking current and R1 l 7.2 -> 6.5: 5.2% / 0.86%; a
+  shorter R1 (l 5.2) reaches 1.0% at ff_hot but drops Rout at 1.2 V on ss_cold to 2.6 MOhm.
+- **Overshoot 44-58% for a 1 ns step** (first cut): M1's fT (about 50 MHz at 70 um^2 and
+  gm/Id 7) limits the D1-G1 loop. Attempt 2: M1, M2 71 -> 55.5 um^2 and C1 5 -> 0.6 pF: block
+  22%, whole-cell chain 27-30%; M1 at 36 um^2 gave 19% but 3-sigma mismatch 3.0-3.3%.
+
 ## Benches and measurement
 - **.noise stops short of 30 MHz.** A dec 20 sweep from 1 kHz ends on its last grid point,
   28.2 MHz, and the integrated total stops there. Fix: benches/noise.sp adds the stretch to
   30 MHz at the last point's density.
 - **A subcircuit parameter named ln.** isemo_tg's length parameter `ln` is ngspice's natural-log
   function, so every device failed to evaluate ("Expression err: ln"). Fix: nl and pl.
+- **The test-mode probe saw another tester.** tm_terr read -0.16 to -0.22 points at 2 uA on
+  every corner: the tester pin's 100 MOhm termination in benches/tm.sp takes 2.6-2.9 nA at the
+  mirror input's 0.26-0.29 V, and the internal probe had no such resistor (found by removing it:
+  -0.03 / -0.08 points left, the NMOS mirror's idle leak). Fix: the probe gets the same 100 MOhm,
+  so both paths see the same tester: -0.035 points at tt, -0.082 at ff_hot.
 - **A deck's own .temp.** signoff sets each corner's temperature; a deck's `.temp 27` overrode it
   and signoff refused the run. Fix: no .temp in the benches.
