@@ -29,10 +29,23 @@ vdlp dlp 0 1.3
 cwn vbn 0 60f
 cwp vbp 0 60f
 
+* The operating point is started from the dead state (VBN = 0, VBP = PG = VDD): it must land on
+* the running state (unit currents of 4-6.4 uA), as it does only if the start-up leaves the core
+* no DC solution at low current.
+.nodeset v(vbn)=0 v(vbp)={vdd} v(xdut.pg)={vdd} v(xdut.st)=0
+
+* DC solutions, loop broken: a second copy (own supply, so VDD still carries xdut alone) with VBN
+* forced by vf. i(vf) is the net current the cell returns into VBN at each forced VBN; its zeros
+* are every DC solution the cell has. A working start-up leaves one zero (the running point)
+* and a clearly positive current below it.
+vdd2 vdd2 0 {vdd}
+xlb vdd2 0 vbp2 vbn2 isemo_bias
+vf vbn2 0 0
+
 .control
 set num_threads=1
 
-* ---- operating point (sources at their dc value, vdd) ----
+* ---- operating point (sources at their dc value, vdd; from the .nodeset above) ----
 op
 let in_ua = i(vdn)*1e6
 let ip_ua = i(vdp)*1e6
@@ -44,6 +57,7 @@ let rb_k = (v(vdd) - v(xdut.nr))/abs(@m.xdut.xmnb.msky130_fd_pr__nfet_01v8[id])*
 let gmrb = gma_us*rb_k*1e-3
 let leak_na = abs(@m.xdut.xms1.msky130_fd_pr__nfet_01v8[id])*1e9
 let isense_na = abs(@m.xdut.xms3.msky130_fd_pr__pfet_01v8[id])*1e9
+let st_mv = v(xdut.st)*1e3
 let vbp_vdd = v(vdd) - v(vbp)
 echo "bias_vbn = $&v(vbn)"
 echo "bias_vbp = $&v(vbp)"
@@ -56,9 +70,22 @@ echo "bias_gm_mpa_us = $&gma_us"
 echo "bias_rb_kohm = $&rb_k"
 echo "bias_gm_rb = $&gmrb"
 echo "bias_startup_leak_na = $&leak_na"
-echo "bias_sense_inv_na = $&isense_na"
+echo "bias_startup_pullup_na = $&isense_na"
+echo "bias_startup_st_mv = $&st_mv"
 set infin = $&in_ua
 set ipfin = $&ip_ua
+
+* ---- DC solutions: sweep the forced VBN ----
+dc vf 0 1.0 2m
+let exc = i(vf)
+meas dc vbn_first when exc=0 cross=1
+meas dc vbn_last when exc=0 cross=LAST
+let vlim = vbn_last - 0.03
+meas dc exc_min min exc from=0 to=$&vlim
+let exc_na = exc_min*1e9
+echo "bias_dc_first_zero_v = $&vbn_first"
+echo "bias_dc_last_zero_v = $&vbn_last"
+echo "bias_dc_min_return_na = $&exc_na"
 
 * ---- start-up: ramp of 10 us, then 30 us; then ramp of 1 ms, then 30 us ----
 * settle = last time the unit current is outside +-2% of its final (dc) value, minus ramp end

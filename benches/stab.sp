@@ -4,6 +4,8 @@ ISEMO stab: overshoot of the output current after input and tester steps
 * 10 kOhm to 0.85 V). Run 2, normal mode: the load's 0.85 V reference steps by +50 mV at 3 us
 * (the output node moves through the load), I(OUTP) and I(OUTN) again. Run 3, test mode:
 * ITA steps 20 -> 25 uA (5 ns) at 3 us, ITB = 20 uA, pads at 0.85 V; I(PADP), I(PADN).
+* The time step is held to 0.25 ns: the mirror loops ring near 150 MHz, and a 2 ns step read
+* their overshoot up to 9 points high. Each run ends 2.5 us after its step.
 * overshoot_pct is each current's overshoot in percent of its step (isemo.measure overshoot,
 * run by the post command on stab1.dat and stab3.dat); run 2 has no step of its own in the
 * output current to normalise by, so it prints the peak deviation as dev_outstep_na.
@@ -36,22 +38,22 @@ xload lp ln vref vddl 0 isemo_load
 .control
 set num_threads=1
 save i(vap) i(van) i(vpadp) i(vpadn)
-tran 2n 8u 0 2n
+tran 0.25n 5.5u 0 0.25n
 wrdata stab1.dat i(vap) i(van)
 alter @vsp[pwl] = [ 0 0.85 3u 0.85 3.005u 0.85 ]
 alter @vsn[pwl] = [ 0 0.85 3u 0.85 3.005u 0.85 ]
 alter @vref[pwl] = [ 0 0.85 3u 0.85 3.005u 0.90 ]
-tran 2n 8u 0 2n
+tran 0.25n 5.5u 0 0.25n
 meas tran i0 find i(vap) at=2.9u
-meas tran imax max i(vap) from=3u to=8u
-meas tran imin min i(vap) from=3u to=8u
+meas tran imax max i(vap) from=3u to=5.5u
+meas tran imin min i(vap) from=3u to=5.5u
 let dev = max(abs(imax - i0), abs(imin - i0)) * 1e9
 echo "dev_outstep_na = $&dev"
 alter @vref[pwl] = [ 0 0.85 3u 0.85 3.005u 0.85 ]
 alter vtmi dc = 0
 alter @iita[pwl] = [ 0 20u 3u 20u 3.005u 25u ]
 alter iitb dc = 20u
-tran 2n 8u 0 2n
+tran 0.25n 5.5u 0 0.25n
 wrdata stab3.dat i(vpadp) i(vpadn)
 .endc
 .end

@@ -6,7 +6,7 @@
 * like the pair it sits in a source-tied well, so the pair's gm1 = 4 gm(MPA) = 4 ln(4)/Rb and
 * gm1*R_deg is a ratio of two res_high_po of the same width: it holds over process and
 * temperature, and Gm follows 1/R_deg only. Supply: three 5 uA legs, 15 uA, plus the start-up
-* sense inverter (< 0.2 uA).
+* comparator's pull-up (0.5-0.9 uA).
 .subckt isemo_bias VDD VSS VBP VBN
 
 * Core. MPA diode, MPB = 4 x MPA (four separate instances, one mismatch draw each) with Rb in
@@ -26,12 +26,21 @@ xmna PG VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4
 xmnc VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmpc VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* Start-up. With the core dead (VBN = 0) the sense inverter MS3/MS2 holds ST at VDD and MS1
-* pulls PG down into VBN, which turns MPA on and lifts VBN. Once VBN passes the inverter's
-* threshold (about 0.3 V, below VBN's lowest running value of about 0.6 V at ff_hot) ST falls
-* to VSS and MS1 sits at VGS = -VBN: fully off. MS3 is long and thin, so the inverter draws
-* < 0.2 uA once running; MS2 is lvt and wide so that the threshold stays low.
-xms3 ST VBN VDD VDD sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
-xms2 ST VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xms1 PG ST VBN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Start-up: a current comparator. MS2 is a VBN unit (the core's own device), so it sinks a copy of
+* the core current; MS3, a long pfet with its gate at VSS, pulls ST up with a fixed I_pu (0.5 uA
+* ss_cold, 0.7 uA tt, 0.9 uA ff_hot). While the core carries less than I_pu (dead, or any
+* low-current state) ST is high and MS1 pulls PG down into VBN, which feeds MPA's current into
+* VBN. Only once the core current passes I_pu (12-14% of the running current at every corner)
+* does ST fall, where the core's own loop gain already returns > 0.7 uA into VBN; below that the
+* start-up holds the net current into VBN above 0.7 uA all the way from VBN = 0. Running, MS2
+* (4-6.4 uA) holds ST at 15-20 mV against I_pu and MS1 sits at VGS = -VBN: off.
+* (A VBN-threshold inverter released at VBN = 0.45 V, core at 5 nA, leaving a flat region with
+* 19 nA of net current at ss_cold, where the DC solution stalled.) MS3 0.55/20: shorter or
+* narrower bins fail the pfet model's Pclm check at ss or ff. MS1 is long (0.42/10): it injects
+* 8-12 uA at VBN = 0 (the core is within 2% by the end of a 10 us ramp at every corner) and
+* keeps the start-up soft;
+* a 1/0.5 MS1 (140-220 uA) made ngspice's gmin and source stepping fail on the whole cell.
+xms3 ST VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xms2 ST VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xms1 PG ST VBN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends isemo_bias

@@ -9,25 +9,28 @@
 * Internal nets for probing: g1 (gate of M1, M2, M5A), n1 (follower output of the D1 shifter),
 *   x (drain of M2), nx1 .. nx7, gk (X shifter, gk = gate of M5K), k (loop output, gate of M3),
 *   a (drain of M5A), e (drain of M5K), b (gate of M5B, M5C), su (start-up detector),
-*   run (idle gate), sws swx (sources of the gated fixed sinks), fl1 fl2 (floor stacks).
-* Bias from VDD at 20 uA in (tt): replica 5 + loop 5 + follower A ~40 + A' ~6 + pull-ups 0.1
-*   = 57 uA aux (measured 56.8), plus the 20 uA that M1 passes to IN and M2 to OUT.
+*   run (idle gate), sws swx (sources of the gated fixed sinks), fl1 fl2 (floor stacks),
+*   q r p nd (VGS/R reference of the fixed sinks).
+* Bias from VDD at 20 uA in (tt): replica 5 + loop 5 + follower A ~50 + A' ~7 + VGS/R
+*   reference ~5 + pull-ups 0.1 = 76 uA aux (measured 75.8), plus the 20 uA that M1 passes to
+*   IN and M2 to OUT.
 .subckt isemo_mirp VDD VSS VBP VBN IN OUT
 
 * --- matched mirror quad: equal L, M5A and M5K at 1/4 width (equal current density) ---------
-* M1, M2: W 18.5 L 3 (55.5 um2, W/L 6.2 as in the first cut, so VSG and gm/Id ~6.3 at 20 uA
-* are unchanged and G1 keeps ~0.15 V at 50 uA on ss_cold). The smaller area (first cut 71.4 um2)
-* raises M1's fT by ~1.3x and cuts C_G1, which sets the D1-G1 loop's damping: block-bench
-* overshoot 57% -> 22% (DR-4). Mismatch: sigma_VT 5.86/sqrt(55.5) = 0.79 mV um; the 50-sample
-* 3 sigma at 20 uA was 1.96% at 71.4 um2 and 3.0-3.3% at 36 um2 (too small).
+* M1, M2: W 16.4 L 2.7 (44.3 um2, W/L 6.1 as in the first cut, so VSG and gm/Id ~6.3 at 20 uA
+* are unchanged and G1 keeps ~0.15 V at 50 uA on ss_cold). The smaller area (first cut 71.4,
+* round 2 55.5 um2) cuts C_G1, which with gm(A) sets the D1-G1 loop's damping (DR-4): whole-cell
+* test-mode step 28% (55.5) -> 14% (44.3, with the extra follower current below); 40 um2 gave
+* 2 points less but its mismatch would pass the 2.5% aim. Mismatch: the 50-sample 3 sigma at
+* 20 uA was 1.96% at 71.4 um2, 2.17% at 55.5 and 3.0-3.3% at 36 um2 (too small).
 * Noise: M1 and M2 of both PMOS mirrors give ~9% of the whole cell's output noise power at
 * 10 MHz (first cut, tt); a higher Vov does not fit the 50 uA ss_cold headroom (VSG 1.69 V
 * at gm/Id 5), so W/L is kept.
 
-xm1 in g1 vdd vdd sky130_fd_pr__pfet_01v8 w=18.5 l=3 ad=5.365 as=5.365 pd=37.58 ps=37.58
-xm2 x g1 vdd vdd sky130_fd_pr__pfet_01v8 w=18.5 l=3 ad=5.365 as=5.365 pd=37.58 ps=37.58
-xm5a a g1 vdd vdd sky130_fd_pr__pfet_01v8 w=4.625 l=3 ad=1.341 as=1.341 pd=9.83 ps=9.83
-xm5k e gk vdd vdd sky130_fd_pr__pfet_01v8 w=4.625 l=3 ad=1.341 as=1.341 pd=9.83 ps=9.83
+xm1 in g1 vdd vdd sky130_fd_pr__pfet_01v8 w=16.4 l=2.7 ad=4.756 as=4.756 pd=33.38 ps=33.38
+xm2 x g1 vdd vdd sky130_fd_pr__pfet_01v8 w=16.4 l=2.7 ad=4.756 as=4.756 pd=33.38 ps=33.38
+xm5a a g1 vdd vdd sky130_fd_pr__pfet_01v8 w=4.1 l=2.7 ad=1.189 as=1.189 pd=8.78 ps=8.78
+xm5k e gk vdd vdd sky130_fd_pr__pfet_01v8 w=4.1 l=2.7 ad=1.189 as=1.189 pd=8.78 ps=8.78
 
 * --- cascode and replica followers: short L in source-tied wells (DR-5) ----------------------
 * M3: Vov ~0.1 V at 50 uA, VSG ~0.85 V at ss_cold; bulk = source (no body effect)
@@ -75,27 +78,28 @@ xm5c16 k b vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 p
 
 * --- D1 level shifter: G1 = D1 - VGS(A) - I(A)*R1 = D1 - 0.6 - 0.3 V at 20 uA (tt) ------------
 * A: wide lvt follower near weak inversion (~41 uA at 20 uA in, gm ~0.9 mS), drives C_G1 through
-* C1 (DR-4). R1 (res_high_po l 6.5, ~7 kOhm) carries I0 = ~34 uA (7 VBN units, switched off
-* at idle, below) + 0.328*I(IN) (21 U at b). The tracking part lowers the shift at low
-* current, so D1 keeps more margin at 2 uA on the hot corners (VSD1 0.156 V ss_hot,
-* 0.139 V ff_hot), and,
-* being a copy of I(IN), it shrinks with the res_high_po corner (R1*I ~ R) where the VBN part
-* grows (R1*I0 ~ 1/R under the constant-gm bias). Positive-feedback gain R1*0.328*gm1 ~0.46
-* at 50 uA (<= 0.5). R1 sets the balance between the hot corners at 2 uA (D1 too high) and
-* ss_cold at 20 uA (D1 too low for OUT = 1.2 V): l 5.2 gave whole-cell terr 1.0% at 2 uA
-* ff_hot but Rout 2.6 MOhm at 1.2 V ss_cold; l 6.2 21 MOhm; l 6.9 75 MOhm.
-* C1 (25x25, ~0.6 pF) bypasses R1 above ~40 MHz: smaller C1 lowered the overshoot (5 pF 33%,
-* 2.5 pF 26%, 1.25 pF 19%, at W 17.5 L 2.83); none at all rang at 72%.
+* C1 (DR-4). R1 (res_high_po l 6.5, ~7 kOhm) carries I0 = ~27 uA (7 sink units on nd from the
+* VGS/R reference below, switched off at idle) + 0.328*I(IN) (21 U at b). A also carries the
+* extra ~17 uA of the damping sinks at n1 (below), which do not pass R1. The tracking part
+* lowers the shift at low current, so D1 keeps more margin at 2 uA on the hot corners, and,
+* being a copy of I(IN), it shrinks with the res_high_po corner (R1*I ~ R); the fixed part is
+* now corner-free (VGS/R2, R2 of the same units). Positive-feedback gain R1*0.328*gm1 ~0.46
+* at 50 uA (<= 0.5). The window: VSD1 >= ~0.2 V at 2 uA on ss_hot/ff_hot (terr) and <= ~0.47 V
+* at 20 uA on ss_cold (OUT = 1.2 V, Rout); R2 (32 units) sets where in it D1 sits.
+* C1 (27x27, ~0.7 pF) bypasses R1 above ~35 MHz (round 2: 5 pF 33%, 2.5 pF 26%, 1.25 pF 19%,
+* at W 17.5 L 2.83; none at all rang at 72%); with M1 at 44 um2 and the extra follower current,
+* 27x27 gave the lowest whole-cell step overshoot (19x19 13.4%, 23x23 11.4%, 27x27 10.2%,
+* 32x32 9.8% at +32 uA in A).
 xsha vdd in n1 vss sky130_fd_pr__nfet_01v8_lvt w=70 l=0.35 ad=20.3 as=20.3 pd=140.6 ps=140.6
 xr1 n1 g1 vss sky130_fd_pr__res_high_po_0p35 l=6.5
-xc1 n1 g1 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xsi1 g1 vbn sws vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsi2 g1 vbn sws vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsi3 g1 vbn sws vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsi4 g1 vbn sws vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsi5 g1 vbn sws vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsi6 g1 vbn sws vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsi7 g1 vbn sws vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xc1 n1 g1 sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+xsi1 g1 nd sws vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsi2 g1 nd sws vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsi3 g1 nd sws vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsi4 g1 nd sws vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsi5 g1 nd sws vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsi6 g1 nd sws vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsi7 g1 nd sws vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsit00 g1 b vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xsit01 g1 b vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xsit02 g1 b vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
@@ -120,7 +124,8 @@ xsit20 g1 b vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 
 
 * --- X level shifter: the same shifter at 1/7 current and width, so V(X) = V(D1) --------------
 * R1x = 7 x R1 as seven units of R1 in series (matching); C1x = C1/7; gk drives only M5K.
-* Sinks: 1 VBN unit (I0/7, switched by xswx) + 3 U at b (0.328*I(IN)/7).
+* Sinks: 1 unit on nd (I0/7, switched by xswx) + 3 U at b (0.328*I(IN)/7), and 1 damping
+* sink (W 1.25) at nx1 (1/7 of the 7 at n1).
 xsxa vdd x nx1 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xr1x1 nx1 nx2 vss sky130_fd_pr__res_high_po_0p35 l=6.5
 xr1x2 nx2 nx3 vss sky130_fd_pr__res_high_po_0p35 l=6.5
@@ -129,11 +134,77 @@ xr1x4 nx4 nx5 vss sky130_fd_pr__res_high_po_0p35 l=6.5
 xr1x5 nx5 nx6 vss sky130_fd_pr__res_high_po_0p35 l=6.5
 xr1x6 nx6 nx7 vss sky130_fd_pr__res_high_po_0p35 l=6.5
 xr1x7 nx7 gk vss sky130_fd_pr__res_high_po_0p35 l=6.5
-xc1x nx1 gk sky130_fd_pr__cap_mim_m3_1 w=9.45 l=9.45
-xsxi1 gk vbn swx vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xc1x nx1 gk sky130_fd_pr__cap_mim_m3_1 w=10.2 l=10.2
+xsxi1 gk nd swx vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsxit0 gk b vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xsxit1 gk b vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xsxit2 gk b vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+
+* --- VGS/R reference for the shifters' fixed sinks (round 3) ----------------------------------
+* The fixed part of the shift, R1*I0, used to come from VBN (constant-gm: I0 ~ 1/(mu R^2), so
+* R1*I0 ~ 1/(mu R) grew with temperature and at the low-resistor corner while M1's VSG falls):
+* VSD1 at 2 uA was 0.11 V on ff_hot (res low), terr 5.2%. Here I0 = 14 x VGS(xrr)/R2 with R2 = 32
+* units of R1 (same res_high_po_0p35, l 6.5, heads and all): R1*I0 = (14/32) VGS(xrr) x (copy
+* ratio) is free of the resistor corner and CTAT (lvt VGS at 1.25 uA pull-up, ~0.41-0.49 V).
+* Loop: xrr holds r at its VGS (its current set by the W2 L2 VBP pull-up, ~1.25 uA); xrf (lvt,
+* wide, weak inversion) passes VGS/R2 ~2 uA from the pfet diode xrpd; xrpc copies it into the
+* nfet diode xrnd (W 1 L 2, half a sink unit, so each W 2 L 2 sink carries ~2x: ~4 uA).
+* No zero-current state: with xrf off, r = 0, xrr is off, xrpu pulls q up and turns xrf on.
+* xrpd W 20 L 0.5 keeps p (0.71 V at ss_cold) above r (0.49 V) so xrf stays saturated.
+* Current from VDD: ~1.2 + 2 + 2 uA.
+xrpu q vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrr q r vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrf p q r vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xr2_0 r r2_1 vss sky130_fd_pr__res_high_po_0p35 l=6.5
+xr2_1 r2_1 r2_2 vss sky130_fd_pr__res_high_po_0p35 l=6.5
+xr2_2 r2_2 r2_3 vss sky130_fd_pr__res_high_po_0p35 l=6.5
+xr2_3 r2_3 r2_4 vss sky130_fd_pr__res_high_po_0p35 l=6.5
+xr2_4 r2_4 r2_5 vss sky130_fd_pr__res_high_po_0p35 l=6.5
+xr2_5 r2_5 r2_6 vss sky130_fd_pr__res_high_po_0p35 l=6.5
+xr2_6 r2_6 r2_7 vss sky130_fd_pr__res_high_po_0p35 l=6.5
+xr2_7 r2_7 r2_8 vss sky130_fd_pr__res_high_po_0p35 l=6.5
+xr2_8 r2_8 r2_9 vss sky130_fd_pr__res_high_po_0p35 l=6.5
+xr2_9 r2_9 r2_10 vss sky130_fd_pr__res_high_po_0p35 l=6.5
+xr2_10 r2_10 r2_11 vss sky130_fd_pr__res_high_po_0p35 l=6.5
+xr2_11 r2_11 r2_12 vss sky130_fd_pr__res_high_po_0p35 l=6.5
+xr2_12 r2_12 r2_13 vss sky130_fd_pr__res_high_po_0p35 l=6.5
+xr2_13 r2_13 r2_14 vss sky130_fd_pr__res_high_po_0p35 l=6.5
+xr2_14 r2_14 r2_15 vss sky130_fd_pr__res_high_po_0p35 l=6.5
+xr2_15 r2_15 r2_16 vss sky130_fd_pr__res_high_po_0p35 l=6.5
+xr2_16 r2_16 r2_17 vss sky130_fd_pr__res_high_po_0p35 l=6.5
+xr2_17 r2_17 r2_18 vss sky130_fd_pr__res_high_po_0p35 l=6.5
+xr2_18 r2_18 r2_19 vss sky130_fd_pr__res_high_po_0p35 l=6.5
+xr2_19 r2_19 r2_20 vss sky130_fd_pr__res_high_po_0p35 l=6.5
+xr2_20 r2_20 r2_21 vss sky130_fd_pr__res_high_po_0p35 l=6.5
+xr2_21 r2_21 r2_22 vss sky130_fd_pr__res_high_po_0p35 l=6.5
+xr2_22 r2_22 r2_23 vss sky130_fd_pr__res_high_po_0p35 l=6.5
+xr2_23 r2_23 r2_24 vss sky130_fd_pr__res_high_po_0p35 l=6.5
+xr2_24 r2_24 r2_25 vss sky130_fd_pr__res_high_po_0p35 l=6.5
+xr2_25 r2_25 r2_26 vss sky130_fd_pr__res_high_po_0p35 l=6.5
+xr2_26 r2_26 r2_27 vss sky130_fd_pr__res_high_po_0p35 l=6.5
+xr2_27 r2_27 r2_28 vss sky130_fd_pr__res_high_po_0p35 l=6.5
+xr2_28 r2_28 r2_29 vss sky130_fd_pr__res_high_po_0p35 l=6.5
+xr2_29 r2_29 r2_30 vss sky130_fd_pr__res_high_po_0p35 l=6.5
+xr2_30 r2_30 r2_31 vss sky130_fd_pr__res_high_po_0p35 l=6.5
+xr2_31 r2_31 vss vss sky130_fd_pr__res_high_po_0p35 l=6.5
+xrpd p p vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xrpc0 nd p vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xrnd nd nd vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* --- extra follower current (round 3): damps the D1-G1 loop ----------------------------------
+* The D1-G1 loop's damping goes as sqrt(gm(A) / gm1) at a given C on D1 and C_G1: 7 sinks of
+* W 1.25 L 2 on nd (~2.5 uA each, ~17 uA) load A at n1, below R1 (no change of the R1 drop),
+* and 1 on nx1 for A' (1/7, same density). Whole-cell test-mode step (tt): 28% -> 14% together
+* with M1 at 44 um2 and C1 27x27. A fixed extra current works; the same current made to track
+* I(IN) (b-gated units at n1) gave only 17-18%: b lags the step and moves VGS(A) against it.
+xsan0 n1 nd sws vss sky130_fd_pr__nfet_01v8 w=1.25 l=2 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xsan1 n1 nd sws vss sky130_fd_pr__nfet_01v8 w=1.25 l=2 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xsan2 n1 nd sws vss sky130_fd_pr__nfet_01v8 w=1.25 l=2 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xsan3 n1 nd sws vss sky130_fd_pr__nfet_01v8 w=1.25 l=2 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xsan4 n1 nd sws vss sky130_fd_pr__nfet_01v8 w=1.25 l=2 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xsan5 n1 nd sws vss sky130_fd_pr__nfet_01v8 w=1.25 l=2 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xsan6 n1 nd sws vss sky130_fd_pr__nfet_01v8 w=1.25 l=2 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xsanx0 nx1 nd swx vss sky130_fd_pr__nfet_01v8 w=1.25 l=2 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 
 * --- start-up (DR-3) ---------------------------------------------------------------------
 * Detector: 8 U at b (Iin/8 when running, 250 nA at 2 uA) against a ~50 nA pull-up from a
@@ -156,7 +227,8 @@ xsdet7 su b vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 
 * and M2 conducts at VSG = Vsh(0). With the fixed 35 uA sinks on, Vsh(0) was ~0.92 V and M2
 * leaked 123 nA (tt) to 590 nA (ff_hot) into OUT. Here su also switches the fixed sinks off:
 * run = NOT su (weak VBP pull-up, nfet pull-down) drives the source switches xsws (W 20, under
-* 7 VBN units, ~5 mV at 35 uA) and xswx (W 2.86, 1/7 of it, same drop under 1 unit). A first
+* the 7 fixed sinks and the 7 damping sinks, ~7 mV at 45 uA) and xswx (W 2.86, 1/7 of it, same
+* drop under its two). A first
 * version passed VBN to the sinks' gates through an nfet (vbs node): that RC on the bias gates
 * left an 11.5 uA step-to-step ringing in the whole cell's supply current after start-up.
 * A and A' then carry only the floors (two W 0.42 L 15 in series on VBN, ~10-30 nA), Vsh(0)
@@ -177,5 +249,13 @@ xfl2b fl2 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd
 * C_K slows the regulation loop (X-node resonance ~100 MHz with the loop's inductive input):
 * the output current follows M2 through M3 at any speed, so only Rout above ~1 MHz pays.
 xck k vdd sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+
+* --- VBN line load (round 3) -----------------------------------------------------------------
+* Moving the 8 fixed sinks from VBN to nd took ~0.27 pF of gate load off the VBN line, and the
+* whole cell's bias then sat in its start-up stall (VBN ~0.43 V, ST high) for 10-20 us longer
+* (10 us ramp: supply current up at 21.5 us instead of 10.6 us at ss_cold, 17.6 vs 11.8 us at
+* tt). 0.25 pF MIM from VBN to VSS restores it (10.4 us ss_cold, 9.0 us tt). The stall itself
+* is in the bias start-up, not here; this only keeps the line load the bias was timed with.
+xcvbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 .ends isemo_mirp

@@ -10,6 +10,15 @@ missed). Figures are schematic unless marked; each names the run that made it.
 - **Rb read from the instance's parameter.** The bench first took Rb from the resistor's
   parameter, which leaves out the temperature coefficient, so gm*Rb looked off at 85 C. Fix: Rb
   from the resistor's DC drop.
+- **DC stall of the core at low current (ss_cold).** The first start-up, an inverter sensing
+  VBN, let go at VBN = 0.45 V with the core at 5 nA; below the running point it left a flat
+  stretch where the cell returned only 19 nA net into VBN (blk_isemo_bias.sp, loop broken, VBN
+  forced), and the whole-cell op at ss_cold found a low-current solution there. Fix: a current
+  comparator (a VBN unit against a fixed 0.5-0.9 uA pfet pull-up) keeps the start-up on until
+  the core carries 12-14% of its running current; the broken-loop sweep now returns at least
+  0.74 uA into VBN below the running point at tt (one zero, at 0.764 V). A stronger start-up
+  device (1/0.5, 140-220 uA at VBN = 0) made gmin and source stepping fail on the whole cell;
+  0.42/10 (8-12 uA) is used. Whole-cell start-up 1.15 us after the ramp at tt (startup bench).
 
 ## V-I converter (isemo_vi)
 - **Pair bulk at VDD.** Gm came out 73.5 uS with R_deg = 14.4 kOhm (blk_isemo_vi.sp, tt): in weak
@@ -96,6 +105,12 @@ missed). Figures are schematic unless marked; each names the run that made it.
 - **Overshoot 44-58% for a 1 ns step** (first cut): M1's fT (about 50 MHz at 70 um^2 and
   gm/Id 7) limits the D1-G1 loop. Attempt 2: M1, M2 71 -> 55.5 um^2 and C1 5 -> 0.6 pF: block
   22%, whole-cell chain 27-30%; M1 at 36 um^2 gave 19% but 3-sigma mismatch 3.0-3.3%.
+- **Attempt 3 on terr at 2 uA (hot corners) and the step overshoot.** The fixed part of the
+  shift now comes from a local VGS/R reference (R of the same res_high_po units as R1, so R1*I0
+  is free of the resistor corner), M1 and M2 44.3 um^2, C1 27x27 and 17 uA more in the follower
+  as damping. terr met at every corner (worst 0.134% at ff_hot, `signoff sim ... terr --corner
+  ff_hot`), terr_mc_p 2.5% at ff_hot; whole-cell test-mode step 10-21% (stab bench with a
+  0.25 ns step), still over the 10% limit: the loop's pole at G1 against M1's fT is the cause.
 
 ## Benches and measurement
 - **.noise stops short of 30 MHz.** A dec 20 sweep from 1 kHz ends on its last grid point,
@@ -110,3 +125,6 @@ missed). Figures are schematic unless marked; each names the run that made it.
   so both paths see the same tester: -0.035 points at tt, -0.082 at ff_hot.
 - **A deck's own .temp.** signoff sets each corner's temperature; a deck's `.temp 27` overrode it
   and signoff refused the run. Fix: no .temp in the benches.
+- **Overshoot read with too long a time step.** With a 2 ns maximum step the stab bench read the
+  mirror loops' ringing (near 150 MHz) up to 9 points high. Fix: 0.25 ns, each run ending 2.5 us
+  after its step.
