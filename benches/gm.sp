@@ -3,7 +3,7 @@ ISEMO gm: Gm at 1 MHz and excess phase at 10 MHz, whole cell in its load
 * differentially (+-0.5 V ac); each output into isemo_load (2 pF, the next isemo_vi, 10 kOhm to
 * 0.85 V), read by ammeters outside the IP. gm_us = |I(OUTP)| and |I(OUTN)| per volt of
 * differential input, in uS at 1 MHz; phase_deg = the excess phase -arg(Gm) at 10 MHz of each
-* output (lag positive). vsd_tail_mv prints the V-I tails' source-drain voltage (DR-1).
+* output (lag positive). vsd_tail_mv prints the V-I tail's source-drain voltage in mV at the operating point (DR-1).
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/isemo.spice
 .include isemo_load.spice
@@ -32,8 +32,10 @@ xload lp ln vref vddl 0 isemo_load
 
 .control
 set num_threads=1
-save i(vap) i(van)
+save i(vap) i(van) v(vdd) v(xdut.xvi.sc)
 op
+let vsdt = 1000 * (v(vdd) - v(xdut.xvi.sc))
+echo "vsd_tail_mv = $&vsdt"
 ac lin 1 1meg 1meg
 let gp = mag(i(vap)) * 1e6
 let gn = mag(i(van)) * 1e6

@@ -8,6 +8,10 @@ ISEMO terr: systematic transfer error of each mirror, 2 to 50 uA, output at 0.85
 * terr_pct = 100 (Iout - Iin) / Iin at 2, 5, 10, 20, 35, 50 uA for NMOS OUT1, NMOS OUT2 and
 * PMOS OUT (18 values); terr20_n_pct (NMOS OUT1) and terr20_p_pct (PMOS OUT) at 20 uA for the
 * mismatch rows. reltol 1e-6: 0.5% of 2 uA is 10 nA.
+* Headroom prints at 2 and 50 uA (DR-5, DR-6; no row judges them): k_n_v and k_p_v (each loop's
+* output K), t1_top_mv (VDD - t1, the NMOS up-shifter's top node), g1_p_v (the PMOS mirror gate),
+* and the saturation margins VDS - Vdsat of NMOS M1 (one unit, xm1a) and M2 (xm2a) and of PMOS
+* M1 and M2 (|VDS| - |Vdsat|), in mV: dsat_m1n_mv, dsat_m2n_mv, dsat_m1p_mv, dsat_m2p_mv.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/isemo.spice
 .param vdd=1.8
@@ -31,7 +35,11 @@ vpo po 0 0.85
 
 .control
 set num_threads=1
-save i(vm1) i(vm2) i(vpo)
+save i(vm1) i(vm2) i(vpo) v(xmn.k) v(xmp.k) v(xmn.t1) v(xmp.g1) v(vdd)
+save @m.xmn.xm1a.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xmn.xm1a.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save @m.xmn.xm2a.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xmn.xm2a.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save @m.xmp.xm1.msky130_fd_pr__pfet_01v8[vds] @m.xmp.xm1.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xmp.xm2.msky130_fd_pr__pfet_01v8[vds] @m.xmp.xm2.msky130_fd_pr__pfet_01v8[vdsat]
 foreach iu 2e-6 5e-6 10e-6 20e-6 35e-6 50e-6
   alter iin dc = $iu
   alter iinp dc = $iu
@@ -45,6 +53,25 @@ foreach iu 2e-6 5e-6 10e-6 20e-6 35e-6 50e-6
   if $iu = 20e-6
     echo "terr20_n_pct = $&en"
     echo "terr20_p_pct = $&ep"
+  end
+  if $iu = 2e-6 | $iu = 50e-6
+    let kn = v(xmn.k)
+    let kp = v(xmp.k)
+    let t1m = 1000 * (v(vdd) - v(xmn.t1))
+    let g1p = v(xmp.g1)
+    let m1n = 1000 * (@m.xmn.xm1a.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xmn.xm1a.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+    let m2n = 1000 * (@m.xmn.xm2a.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xmn.xm2a.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+    let m1p = 1000 * (abs(@m.xmp.xm1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xmp.xm1.msky130_fd_pr__pfet_01v8[vdsat]))
+    let m2p = 1000 * (abs(@m.xmp.xm2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xmp.xm2.msky130_fd_pr__pfet_01v8[vdsat]))
+    echo "iin_ua = $iu"
+    echo "k_n_v = $&kn"
+    echo "k_p_v = $&kp"
+    echo "t1_top_mv = $&t1m"
+    echo "g1_p_v = $&g1p"
+    echo "dsat_m1n_mv = $&m1n"
+    echo "dsat_m2n_mv = $&m2n"
+    echo "dsat_m1p_mv = $&m1p"
+    echo "dsat_m2p_mv = $&m2p"
   end
 end
 .endc

@@ -16,8 +16,9 @@
 * (Zobel midpoint),
 * flN_1/flN_2 (inside the floor stacks).
 *
-* Units: the matched lvt mirror unit is W=2.5 L=4 (10 um2); M1, M2, M2' are 4 units each (40 um2,
-* DR-8), M5A and M5K one unit each (the 1/4-scale aux branches at equal current density).
+* Units: the matched lvt mirror unit is W=2.5 L=5 (12.5 um2); M1, M2, M2' are 4 units each
+* (50 um2, DR-8: 3-sigma mirror error 2.4% at tt, 2.6% at ss_cold from 50 seeded samples; L=4
+* gave 3.0%), M5A and M5K one unit each (the 1/4-scale aux branches at equal current density).
 * The X-side shifter is 1/6 of the D1-side one (one unit against six), at equal density.
 .subckt isemo_mirn VDD VSS VBP VBN IN OUT1 OUT2
 
@@ -29,28 +30,30 @@
 * series with it (the Zobel of an inductive source, Rz ~6.6 kOhm) takes the resonance's energy,
 * which lets Rd drop to ~2.3 kOhm: IN sits only Rd*I above D1 (0.05 V at 20 uA, 0.12 V at 50 uA;
 * IN ~0.62 V at 50 uA). Step overshoot (tt) 1.9% with 0.1 pF outside, 2.1% with 0.03 pF (7.8% at
-* ss 0 C, nominal res); lag 10.3 deg at 10 MHz with 0.1 pF outside (see NOTES.md).
+* ss 0 C, nominal res); lag ~10 deg at 10 MHz with 0.1 pF outside (blk_isemo_mirn.sp, tt).
 xrd  IN d1 VSS sky130_fd_pr__res_high_po_0p35 l=2
 xcd  IN zd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xrz  zd VSS VSS sky130_fd_pr__res_high_po_0p35 l=6
 
-* --- matched mirror units, nfet_01v8_lvt W=2.5 L=4 ---------------------------------------------
-* Vov ~0.25 V at 20 uA (Vdsat 0.22 V), L=4 for rds; lvt keeps the shifter's top node low (DR-5).
-xm1a d1 g1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=4 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xm1b d1 g1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=4 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xm1c d1 g1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=4 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xm1d d1 g1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=4 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xm2a x g1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=4 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xm2b x g1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=4 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xm2c x g1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=4 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xm2d x g1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=4 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xm2pa x2 g1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=4 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xm2pb x2 g1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=4 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xm2pc x2 g1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=4 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xm2pd x2 g1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=4 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* --- matched mirror units, nfet_01v8_lvt W=2.5 L=5 ---------------------------------------------
+* Vov 0.28 V, Vdsat 0.25 V at 5 uA a unit (tt, one unit as a diode); L=5 for matching (area)
+* and rds; lvt keeps the shifter's top node low (DR-5). L=6 would reach 2.0% 3-sigma but costs
+* 1.8 deg more at 10 MHz on ss_hot (C_G1).
+xm1a d1 g1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm1b d1 g1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm1c d1 g1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm1d d1 g1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm2a x g1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm2b x g1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm2c x g1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm2d x g1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm2pa x2 g1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm2pb x2 g1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm2pc x2 g1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm2pd x2 g1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=5 ad=0.725 as=0.725 pd=5.58 ps=5.58
 * M5A (dependent source, sinks Iin/4) and M5K (loop amplifier), one unit each
-xm5a xr g1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=4 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xm5k y  gk VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=4 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm5a xr g1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm5k y  gk VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=5 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * --- cascodes and replica followers, nfet_01v8_lvt W=3.75 L=0.5 units -------------------------
 * M3 = 4 units (W/L 30): Vdsat <= 0.1 V at 20 uA, so OUT1 may fall to 0.5 V with X ~0.31 V.

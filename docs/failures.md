@@ -83,6 +83,13 @@ missed). Figures are schematic unless marked; each names the run that made it.
   headroom). The noise row and the phase row pull against each other here: the degenerated
   devices slow the D1-G1 loop.
 
+- **terr_mc_n 3.03% at tt** (full sign-off run with the round-3 bias, L = 4 units of 10 um^2):
+  the new bias drew other mismatch samples and the 3-sigma figure crossed the limit. Fix: the 14
+  matched units W 2.5 L 4 -> L 5 (50 um^2 per device): 2.43% tt, 2.58% ss_cold, 2.14% ss_hot,
+  2.18% ff_hot (`signoff sim signoff/isemo.toml terr --corner CORNER`); the larger C_G1 costs
+  1.8 deg at 10 MHz on ss_hot (16.4 -> 18.2 deg, gm bench). L 6 reached 2.03% at tt but 20.0 deg
+  at ss_hot; L 5 kept.
+
 ## PMOS mirror (isemo_mirp)
 - **Two lvt followers as the shifter** (first cut): 1.03-1.04 V of shift at every current (the
   body effect of both cancels the tracking), VSD1 0.086 V at 2 uA, terr 7.9% at 2 uA on tt.
