@@ -87,22 +87,28 @@ xm5c4 k  bb VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=
 xm5c5 k  bb VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xm5c6 k  bb VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* --- D1-side level shifter: G1 = D1 + Vsh, Vsh ~0.39 V at 20 uA (tt) ---------------------------
-* Up: six source-tied pfet_01v8 followers W=5 L=0.5 (weak inversion), each fed Iin/12 by two
-* tracking units on bb (Iin/2 in all) plus a ~30 nA floor from VBP (three W=0.42 L=15 in series).
-* VSG grows by ~n*UT*ln(Iin), so Vsh tracks the input (gain ~0.4) and D1 keeps Vdsat1 + 50 mV from
-* 2 to 50 uA (DR-6). The floor keeps the shifter alive while bb is dead (start-up); at IN = 0 it
+* --- D1-side level shifter: G1 = D1 + Vsh, Vsh 0.40 V at 20 uA (tt) ----------------------------
+* Up: six source-tied pfet_01v8 followers W=1.5 L=0.5 (moderate inversion), each fed Iin/12 by
+* two tracking units on bb (Iin/2 in all) plus a ~30 nA floor from VBP (three W=0.42 L=15 in
+* series). VSG grows with Iin, so Vsh tracks the input and D1 keeps Vdsat1 + 60 mV from 2 to
+* 50 uA at every corner (DR-6). W=1.5 against the first W=5 (weak inversion): the shift's
+* temperature drift falls (W=5: Vsh 0.35 V tt, 0.26 V ss_hot, so X = D1 = 0.49 V at 20 uA on
+* ss_hot and OUT1 at 0.5 V left M3 linear, Rout 3.9 MOhm); now D1 0.33 V tt, 0.43 V ss_hot at
+* 20 uA. W=1 gave D1 - Vdsat1 only 31 mV at 50 uA (the shift tracks too hard).
+* The floor keeps the shifter alive while bb is dead (start-up); at IN = 0 it
 * alone sets Vsh (~0.2 V), which holds M2 near off: a floor of one L=15 device (~90 nA) left
-* 11 nA in an idle side's OUT1 at ff_hot, the stack of three 3 nA.
+* 11 nA in an idle side's OUT1 at ff_hot, the stack of three 3 nA (with the W=5 followers; with
+* W=1.5, tm_terr at ff_hot moved from -0.071 to -0.111 points, so the idle leak grew ~1 nA).
 * Down: six nfet_01v8_lvt followers W=5 L=0.35 (weak inversion, L at the lvt minimum; W=5 rather
-* than 10 halves their gate load on t1, which damps the loop better, for ~25 mV more VGS: t1 stays
-* 0.13 V below VDD at 50 uA, 1.71 V, 0 C), 5 uA each from VBN units: 30 uA into C_G1 ~0.8 pF.
-xpf1 VSS d1 t1 t1 sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xpf2 VSS d1 t1 t1 sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xpf3 VSS d1 t1 t1 sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xpf4 VSS d1 t1 t1 sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xpf5 VSS d1 t1 t1 sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xpf6 VSS d1 t1 t1 sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* than 10 halves their gate load on t1, which damps the loop better, for ~25 mV more VGS), 5 uA
+* each from VBN units: 30 uA into C_G1 ~0.8 pF. t1 sits 0.09 V below VDD at 50 uA on ss_cold and
+* ss_hot (terr bench, t1_top_mv), short of the plan's 0.15 V (DR-5); terr at 50 uA holds there.
+xpf1 VSS d1 t1 t1 sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xpf2 VSS d1 t1 t1 sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xpf3 VSS d1 t1 t1 sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xpf4 VSS d1 t1 t1 sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xpf5 VSS d1 t1 t1 sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xpf6 VSS d1 t1 t1 sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xpt1 t1 bb VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xpt2 t1 bb VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xpt3 t1 bb VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -148,7 +154,7 @@ xnb6 g1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4
 
 * --- X-side level shifter: gk = X + Vsh, one unit of each of the above (1/6, equal density) ----
 * With M5K's current = M5C's = Iin/4 its VGS equals VGS1, so x = d1 (the paper's matching).
-xpfx VSS x t2 t2 sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xpfx VSS x t2 t2 sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xptx1 t2 bb VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xptx2 t2 bb VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xplxa flx_1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -90,6 +90,20 @@ missed). Figures are schematic unless marked; each names the run that made it.
   1.8 deg at 10 MHz on ss_hot (16.4 -> 18.2 deg, gm bench). L 6 reached 2.03% at tt but 20.0 deg
   at ss_hot; L 5 kept.
 
+- **Rout 3.9 MOhm at OUT1 = 0.5 V on ss_hot** (full sign-off run after the L 5 units; the rout
+  row had been met at L 4, with 58 MOhm at its worst): the shift's up-followers (pfet W 5 L 0.5,
+  weak inversion) drift -1.6 mV/K against the mirror's VGS, so at 20 uA Vsh fell from 0.35 V (tt)
+  to 0.26 V (ss_hot), X = D1 rose to 0.49 V and M3 had 13 mV at OUT1 = 0.5 V; the larger VGS of
+  the L 5 units took the last 25 mV. Fix: up-followers W 1.5 (moderate inversion; the X side
+  too): D1 at 20 uA 0.33 V tt, 0.43 V ss_hot, D1 - Vdsat1 >= 60 mV from 2 to 50 uA at every
+  corner (shifter op by hand at the four corners, W 1 / 1.5 / 0.7); Rout at ss_hot 62.7 MOhm at
+  its worst (`signoff sim signoff/isemo.toml rout --corner ss_hot`). Cost: the follower's lower
+  gm slows the D1-G1 loop, test-mode and step overshoot up ~2 points at tt (stability row).
+- **Step overshoot grew with the L 5 units** (stab bench, tt / ff_hot worst: 16.9 / 20.5% at
+  L 4, 21.8 / 28.9% at L 5, 24.0 / 28.3% with the W 1.5 up-followers): C_G1 grew by a quarter
+  and the D1-G1 loop's damping fell. The stability row was already missed; the mismatch row
+  is met only with the larger units, so L 5 is kept and the row stays pending.
+
 ## PMOS mirror (isemo_mirp)
 - **Two lvt followers as the shifter** (first cut): 1.03-1.04 V of shift at every current (the
   body effect of both cancels the tracking), VSD1 0.086 V at 2 uA, terr 7.9% at 2 uA on tt.
