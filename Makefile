@@ -28,7 +28,7 @@ signoff:
 pending:
 	@echo "== signoff/pending: every row not yet met and every part not yet built"; cat signoff/pending
 
-test: pytest signoff pending
+test: pytest pending signoff
 
 clean:
 	rm -rf build/signoff build/work

@@ -79,9 +79,11 @@ xmt7 SC VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=
 xmt8 SC VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * C_lead across R_deg: its zero 1/(2 pi R_deg C_lead) gives lead at 10 MHz (the pole sits
-* (1 + gm1*R_deg/2) times higher). 12 x 12 um (about 0.29 pF): zero near 50 MHz. Alone the V-I
-* then leads; in the whole cell it takes back about 3 degrees of the mirrors' lag at 10 MHz with
-* |Gm(10 MHz)/Gm(1 MHz)| 0.95-1.00 over the corners. 15 x 15 um takes back about 7 degrees but
-* lifts |Gm| by 30% at 30 MHz: size to revisit once the mirrors' own phase is fixed.
-xclead SP SN sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+* (1 + gm1*R_deg/2) times higher). 17 x 17 um (about 0.58 pF): zero near 25 MHz. It takes back
+* about 10 degrees of the mirrors' lag at 10 MHz (whole cell, gm bench: 12 x 12 gave 14.4 deg at
+* tt and 17.6 at ss_hot, 15 x 15 10.6 / 13.1, 17 x 17 7.8 / 10.0, 19 x 19 5.0 / 7.1), the plan's
+* limit for C_lead. The price: |Gm| rises to 1.06x at 10 MHz and 1.5x at 30 MHz (tt), the
+* output's step overshoot for a 5 ns input edge grows from ~24% to ~49% (stab bench, tt), and
+* the input-referred noise falls (233 -> 213 uV at tt) as Gm rises over the mirrors' noise.
+xclead SP SN sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 .ends isemo_vi

@@ -53,6 +53,18 @@ missed). Figures are schematic unless marked; each names the run that made it.
   ideal followers (-47.19/-44.63: the followers add nothing). Not reached: -52 dBc needs 25 uA
   per side (moves the mirror bias) or a cubic cancellation that costs about 40 uA or its noise.
 
+- **Excess phase 14.4-17.6 deg at 10 MHz (limit 12)**, whole cell, gm bench, with the 12 x 12 um
+  C_lead (zero near 50 MHz). Earlier attempts that moved it: the pair 320/0.5 -> 160/0.5 (V-I
+  alone 8.6 -> 4.75 deg), the PMOS mirror's follower W 300 -> 70 (15 deg from its 0.27 pF on D1),
+  the NMOS units L 4 -> 5 (+1.8 deg at ss_hot, needed for the mismatch row). Cause: each mirror's
+  D1-G1 loop, underdamped near 50 MHz (|Gm| peaks 1.27x at 50 MHz, phase -94 deg there: ac sweep
+  of the gm deck by hand, tt). Fix taken: C_lead 17 x 17 um (zero near 25 MHz): 7.5-10.0 deg at
+  the four corners (15 x 15: 10.6-13.1; 19 x 19: 4.6-7.1). Cost: |Gm| 1.06x at 10 MHz and 1.5x
+  at 30 MHz; the normal-mode step overshoot (stability row, already missed) 36-53% against
+  14-25% (the test-mode steps, which bypass the V-I, do not move); THD at ss_cold -44.15 dBc
+  against -44.31; noise 233.5 -> 213.3 uV at tt. The mirrors' own lag (plan: <= 8 deg each on
+  ss_hot) is the open cause, for this row and the stability row alike.
+
 ## NMOS mirror (isemo_mirn)
 - **D1-G1 loop rang at 100 MHz** (first build: |I(OUT1)/I(IN)| peaking 21, 80-90% overshoot,
   blk_isemo_mirn.sp at tt): the shifter's two poles (t1 and the 0.8 pF of mirror gates) sat below
