@@ -66,6 +66,25 @@ Figures from `signoff run signoff/isemo.toml`; each cell is the worst value at t
 | dynamic_range (dB) | >= 56 | 52.52 | - | - | - | stretch, missed |
 <!-- results end -->
 
+### Against the plan's budgets
+
+The plan (blocks, ports, budgets) sets each row a tighter budget than its limit. The figures are
+those of the table above (the same `signoff run`, schematic); the mismatch figures at corners
+other than tt come from `signoff sim signoff/isemo.toml terr --corner C`.
+
+| quantity | limit | plan's budget | measured | against the budget |
+|---|---|---|---|---|
+| supply current (tt) | 0.5 mA | <= 0.44 mA | 0.432 mA | within |
+| Gm spread over the corners | +-25% | -15/+15% | -16.1/+10.2% of 100 uS (ss_hot / ff_hot) | 1.1 points past at ss_hot |
+| excess phase, 10 MHz | 12 deg | <= 10 deg extracted | 7.8 deg tt, 10.0 deg ss_hot (schematic) | at the budget on the schematic; not extracted yet |
+| mismatch at 20 uA, 3 sigma | 3% | <= 2.5% | NMOS 2.42% tt (2.58% ss_cold); PMOS 2.78% tt (2.94% ss_cold) | NMOS past at ss_cold, PMOS past |
+| systematic error | +-0.5% | +-0.2% | -0.074..+0.134% tt, -0.171% worst (ss_cold) | within |
+| THD, 1 MHz | -44 dBc | -52 dBc | -47.1 dBc tt, -44.15 dBc ss_cold | past (limit met) |
+| noise, 1 kHz-30 MHz (tt) | 200 uV | 190 uV | 213.3 uV | past (limit missed) |
+| Rout at 20 uA | 20 MOhm | 60 MOhm a mirror | 389 MOhm tt, 62.7 MOhm worst (ss_hot), both mirrors of an output in parallel | within (60 MOhm a mirror is 30 MOhm for the two in parallel) |
+| step overshoot | 10% | 5% | 48.9% tt, 53.5% worst (normal mode, ss_cold) | past (limit missed) |
+| start-up | 20 us | 5 us | 1.15 us tt, 3.23 us worst (ss_cold) | within |
+
 ## Tools this project needs
 
 - `signoff`, the machine's sign-off command (read `signoff help`). It runs every bench of
