@@ -8,7 +8,8 @@
 * OUT2 : second cascode output on the same K, into the PMOS mirror's input (about VDD - 0.3 V)
 * VBN/VBP : bias gate voltages (nfet W2/L2 and pfet W8/L2 units sink/source 5 uA at tt)
 * Supply current (tt, 1.8 V, IN 20 uA): ~57 uA from VDD besides the IN/OUT1/OUT2 currents.
-* IN sits ~0.36 V (20 uA) to ~0.62 V (50 uA) at tt; it is clamped to VDD + 0.6 V by xmjc (DC only).
+* IN sits 0.39 V (20 uA) to 0.60 V (50 uA) at tt (blk_isemo_mirn.sp); it is clamped to VDD + 0.6 V
+* by xmjc (DC only).
 *
 * Internal nets: d1 (M1 drain), g1 (mirror gate), x (M2 drain), x2 (M2' drain), k (cascode
 * gate), xr (M5A drain, replica of x), y (M5K drain), bb (M5B gate, dependent-source mirror),
@@ -28,9 +29,10 @@
 * mode, where IN sees only the switch and the tester (~0.03 pF), even harder. Cd (~0.2 pF) sets a
 * floor on the input capacitance, so the damping no longer hangs on the outside node, and Rz in
 * series with it (the Zobel of an inductive source, Rz ~6.6 kOhm) takes the resonance's energy,
-* which lets Rd drop to ~2.3 kOhm: IN sits only Rd*I above D1 (0.05 V at 20 uA, 0.12 V at 50 uA;
-* IN ~0.62 V at 50 uA). Step overshoot (tt) 1.9% with 0.1 pF outside, 2.1% with 0.03 pF (7.8% at
-* ss 0 C, nominal res); lag ~10 deg at 10 MHz with 0.1 pF outside (blk_isemo_mirn.sp, tt).
+* which lets Rd drop to ~2.3 kOhm: IN sits only Rd*I above D1 (0.06 V at 20 uA, 0.15 V at 50 uA;
+* IN 0.60 V at 50 uA). blk_isemo_mirn.sp at tt, 0.1 pF outside: step overshoot 3.1%, lag 11.6 deg
+* at 10 MHz (with the L=4 units: 1.9%, ~10 deg; 2.1% with 0.03 pF and 7.8% at ss 0 C, nominal
+* res, were measured at L=4 and not again).
 xrd  IN d1 VSS sky130_fd_pr__res_high_po_0p35 l=2
 xcd  IN zd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xrz  zd VSS VSS sky130_fd_pr__res_high_po_0p35 l=6
@@ -56,7 +58,8 @@ xm5a xr g1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=5 ad=0.725 as=0.725 pd=5.
 xm5k y  gk VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=5 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * --- cascodes and replica followers, nfet_01v8_lvt W=3.75 L=0.5 units -------------------------
-* M3 = 4 units (W/L 30): Vdsat <= 0.1 V at 20 uA, so OUT1 may fall to 0.5 V with X ~0.31 V.
+* M3 = 4 units (W/L 30): Vdsat <= 0.1 V at 20 uA, so OUT1 may fall to 0.5 V with X at 0.33 V (tt)
+* to 0.43 V (ss_hot): Rout >= 62 MOhm there (rout bench).
 * M5D and M5E are one unit each at Iin/4: VGS(M5D) = VGS(M5E) = VGS(M3), so xr = y = x.
 xm3a OUT1 k x VSS sky130_fd_pr__nfet_01v8_lvt w=3.75 l=0.5 ad=1.087 as=1.087 pd=8.08 ps=8.08
 xm3b OUT1 k x VSS sky130_fd_pr__nfet_01v8_lvt w=3.75 l=0.5 ad=1.087 as=1.087 pd=8.08 ps=8.08
@@ -90,7 +93,7 @@ xm5c6 k  bb VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=
 * --- D1-side level shifter: G1 = D1 + Vsh, Vsh 0.40 V at 20 uA (tt) ----------------------------
 * Up: six source-tied pfet_01v8 followers W=1.5 L=0.5 (moderate inversion), each fed Iin/12 by
 * two tracking units on bb (Iin/2 in all) plus a ~30 nA floor from VBP (three W=0.42 L=15 in
-* series). VSG grows with Iin, so Vsh tracks the input and D1 keeps Vdsat1 + 60 mV from 2 to
+* series). VSG grows with Iin, so Vsh tracks the input and D1 keeps Vdsat1 + 55 mV from 2 to
 * 50 uA at every corner (DR-6). W=1.5 against the first W=5 (weak inversion): the shift's
 * temperature drift falls (W=5: Vsh 0.35 V tt, 0.26 V ss_hot, so X = D1 = 0.49 V at 20 uA on
 * ss_hot and OUT1 at 0.5 V left M3 linear, Rout 3.9 MOhm); now D1 0.33 V tt, 0.43 V ss_hot at

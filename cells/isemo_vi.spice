@@ -84,6 +84,6 @@ xmt8 SC VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=
 * tt and 17.6 at ss_hot, 15 x 15 10.6 / 13.1, 17 x 17 7.8 / 10.0, 19 x 19 5.0 / 7.1), the plan's
 * limit for C_lead. The price: |Gm| rises to 1.06x at 10 MHz and 1.5x at 30 MHz (tt), the
 * output's step overshoot for a 5 ns input edge grows from ~24% to ~49% (stab bench, tt), and
-* the input-referred noise falls (233 -> 213 uV at tt) as Gm rises over the mirrors' noise.
+* the input-referred noise falls (233 -> 213 uV at tt, noise bench) as Gm rises over the mirrors' noise.
 xclead SP SN sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 .ends isemo_vi

@@ -59,9 +59,11 @@ missed). Figures are schematic unless marked; each names the run that made it.
   the NMOS units L 4 -> 5 (+1.8 deg at ss_hot, needed for the mismatch row). Cause: each mirror's
   D1-G1 loop, underdamped near 50 MHz (|Gm| peaks 1.27x at 50 MHz, phase -94 deg there: ac sweep
   of the gm deck by hand, tt). Fix taken: C_lead 17 x 17 um (zero near 25 MHz): 7.5-10.0 deg at
-  the four corners (15 x 15: 10.6-13.1; 19 x 19: 4.6-7.1). Cost: |Gm| 1.06x at 10 MHz and 1.5x
-  at 30 MHz; the normal-mode step overshoot (stability row, already missed) 36-53% against
-  14-25% (the test-mode steps, which bypass the V-I, do not move); THD at ss_cold -44.15 dBc
+  the four corners (15 x 15: 10.6-13.1 at tt, ss_hot, ff_hot; 19 x 19: 4.6-7.1 at the four;
+  `signoff sim signoff/isemo.toml gm --corner C` with each size). Cost: |Gm| 1.06x at 10 MHz and
+  1.5x at 30 MHz; the normal-mode step overshoot (stability row, already missed) 36-53% at the
+  four corners against 16-24% at tt and ff_hot with 12 x 12 (stab bench; the test-mode steps,
+  which bypass the V-I, do not move); THD at ss_cold -44.15 dBc
   against -44.31; noise 233.5 -> 213.3 uV at tt. The mirrors' own lag (plan: <= 8 deg each on
   ss_hot) is the open cause, for this row and the stability row alike.
 
@@ -98,19 +100,20 @@ missed). Figures are schematic unless marked; each names the run that made it.
 - **terr_mc_n 3.03% at tt** (full sign-off run with the round-3 bias, L = 4 units of 10 um^2):
   the new bias drew other mismatch samples and the 3-sigma figure crossed the limit. Fix: the 14
   matched units W 2.5 L 4 -> L 5 (50 um^2 per device): 2.43% tt, 2.58% ss_cold, 2.14% ss_hot,
-  2.18% ff_hot (`signoff sim signoff/isemo.toml terr --corner CORNER`); the larger C_G1 costs
+  2.18% ff_hot (`signoff sim signoff/isemo.toml terr --corner CORNER`, W 5 up-followers; with the
+  W 1.5 ones below: 2.42 / 2.58 / 2.12 / 2.16%); the larger C_G1 costs
   1.8 deg at 10 MHz on ss_hot (16.4 -> 18.2 deg, gm bench). L 6 reached 2.03% at tt but 20.0 deg
   at ss_hot; L 5 kept.
 
 - **Rout 3.9 MOhm at OUT1 = 0.5 V on ss_hot** (full sign-off run after the L 5 units; the rout
   row had been met at L 4, with 58 MOhm at its worst): the shift's up-followers (pfet W 5 L 0.5,
-  weak inversion) drift -1.6 mV/K against the mirror's VGS, so at 20 uA Vsh fell from 0.35 V (tt)
+  weak inversion) lose about 1.5 mV/K against the mirror's VGS (tt to ss_hot, process included), so at 20 uA Vsh fell from 0.35 V (tt)
   to 0.26 V (ss_hot), X = D1 rose to 0.49 V and M3 had 13 mV at OUT1 = 0.5 V; the larger VGS of
   the L 5 units took the last 25 mV. Fix: up-followers W 1.5 (moderate inversion; the X side
-  too): D1 at 20 uA 0.33 V tt, 0.43 V ss_hot, D1 - Vdsat1 >= 60 mV from 2 to 50 uA at every
-  corner (shifter op by hand at the four corners, W 1 / 1.5 / 0.7); Rout at ss_hot 62.7 MOhm at
+  too): D1 at 20 uA 0.33 V tt, 0.43 V ss_hot, VDS - Vdsat of M1 and M2 >= 55 mV from 2 to 50 uA
+  at every corner (shifter op by hand at the four corners, W 1 / 1.5 / 0.7); Rout at ss_hot 62.7 MOhm at
   its worst (`signoff sim signoff/isemo.toml rout --corner ss_hot`). Cost: the follower's lower
-  gm slows the D1-G1 loop, test-mode and step overshoot up ~2 points at tt (stability row).
+  gm slows the D1-G1 loop: normal-mode step overshoot 21.8 -> 24.0% at tt (stability row).
 - **Step overshoot grew with the L 5 units** (stab bench, tt / ff_hot worst: 16.9 / 20.5% at
   L 4, 21.8 / 28.9% at L 5, 24.0 / 28.3% with the W 1.5 up-followers): C_G1 grew by a quarter
   and the D1-G1 loop's damping fell. The stability row was already missed; the mismatch row
