@@ -38,8 +38,8 @@ set num_threads=1
 save i(vm1) i(vm2) i(vpo) v(xmn.k) v(xmp.k) v(xmn.t1) v(xmp.g1) v(vdd)
 save @m.xmn.xm1a.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xmn.xm1a.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 save @m.xmn.xm2a.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xmn.xm2a.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-save @m.xmp.xm1.msky130_fd_pr__pfet_01v8[vds] @m.xmp.xm1.msky130_fd_pr__pfet_01v8[vdsat]
-save @m.xmp.xm2.msky130_fd_pr__pfet_01v8[vds] @m.xmp.xm2.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xmp.xm1a.msky130_fd_pr__pfet_01v8[vds] @m.xmp.xm1a.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xmp.xm2a.msky130_fd_pr__pfet_01v8[vds] @m.xmp.xm2a.msky130_fd_pr__pfet_01v8[vdsat]
 foreach iu 2e-6 5e-6 10e-6 20e-6 35e-6 50e-6
   alter iin dc = $iu
   alter iinp dc = $iu
@@ -61,8 +61,8 @@ foreach iu 2e-6 5e-6 10e-6 20e-6 35e-6 50e-6
     let g1p = v(xmp.g1)
     let m1n = 1000 * (@m.xmn.xm1a.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xmn.xm1a.msky130_fd_pr__nfet_01v8_lvt[vdsat])
     let m2n = 1000 * (@m.xmn.xm2a.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xmn.xm2a.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-    let m1p = 1000 * (abs(@m.xmp.xm1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xmp.xm1.msky130_fd_pr__pfet_01v8[vdsat]))
-    let m2p = 1000 * (abs(@m.xmp.xm2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xmp.xm2.msky130_fd_pr__pfet_01v8[vdsat]))
+    let m1p = 1000 * (abs(@m.xmp.xm1a.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xmp.xm1a.msky130_fd_pr__pfet_01v8[vdsat]))
+    let m2p = 1000 * (abs(@m.xmp.xm2a.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xmp.xm2a.msky130_fd_pr__pfet_01v8[vdsat]))
     echo "iin_ua = $iu"
     echo "k_n_v = $&kn"
     echo "k_p_v = $&kp"

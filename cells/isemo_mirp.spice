@@ -27,8 +27,14 @@
 * 10 MHz (first cut, tt); a higher Vov does not fit the 50 uA ss_cold headroom (VSG 1.69 V
 * at gm/Id 5), so W/L is kept.
 
-xm1 in g1 vdd vdd sky130_fd_pr__pfet_01v8 w=16.4 l=2.7 ad=4.756 as=4.756 pd=33.38 ps=33.38
-xm2 x g1 vdd vdd sky130_fd_pr__pfet_01v8 w=16.4 l=2.7 ad=4.756 as=4.756 pd=33.38 ps=33.38
+xm1a in g1 vdd vdd sky130_fd_pr__pfet_01v8 w=4.1 l=2.7 ad=1.189 as=1.189 pd=8.78 ps=8.78
+xm1b in g1 vdd vdd sky130_fd_pr__pfet_01v8 w=4.1 l=2.7 ad=1.189 as=1.189 pd=8.78 ps=8.78
+xm1c in g1 vdd vdd sky130_fd_pr__pfet_01v8 w=4.1 l=2.7 ad=1.189 as=1.189 pd=8.78 ps=8.78
+xm1d in g1 vdd vdd sky130_fd_pr__pfet_01v8 w=4.1 l=2.7 ad=1.189 as=1.189 pd=8.78 ps=8.78
+xm2a x g1 vdd vdd sky130_fd_pr__pfet_01v8 w=4.1 l=2.7 ad=1.189 as=1.189 pd=8.78 ps=8.78
+xm2b x g1 vdd vdd sky130_fd_pr__pfet_01v8 w=4.1 l=2.7 ad=1.189 as=1.189 pd=8.78 ps=8.78
+xm2c x g1 vdd vdd sky130_fd_pr__pfet_01v8 w=4.1 l=2.7 ad=1.189 as=1.189 pd=8.78 ps=8.78
+xm2d x g1 vdd vdd sky130_fd_pr__pfet_01v8 w=4.1 l=2.7 ad=1.189 as=1.189 pd=8.78 ps=8.78
 xm5a a g1 vdd vdd sky130_fd_pr__pfet_01v8 w=4.1 l=2.7 ad=1.189 as=1.189 pd=8.78 ps=8.78
 xm5k e gk vdd vdd sky130_fd_pr__pfet_01v8 w=4.1 l=2.7 ad=1.189 as=1.189 pd=8.78 ps=8.78
 
