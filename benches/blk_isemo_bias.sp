@@ -4,7 +4,7 @@ ISEMO block bench: isemo_bias alone (operating point, start-up leak, start-up af
 * and one pfet unit at VBP, each with its drain at 0.85 V through an ammeter, read the output
 * current. The load units have their own supply (VDDL, equal to VDD and ramped with it), so that
 * VDD carries the bias cell alone.
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/isemo_bias.spice
 .param vdd=1.8
 .temp 27

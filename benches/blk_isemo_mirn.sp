@@ -7,7 +7,7 @@ isemo_mirn block bench: transfer error, Rout, aux current, phase, step, noise, s
 * 0.85 V at 20 uA). OUT2 is held at 1.5 V (the PMOS mirror's input, about VDD - 0.3 V). VBN and
 * VBP come from diode-connected units fed 5 uA (fixture; the 5 uA follow VDD in the ramp).
 * Corners by hand: change the .lib corner, .param vdd and .temp (ss 1.71 V 0 C, ff 1.89 V 85 C).
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/isemo_mirn.spice
 .param vdd=1.8
 .temp 27

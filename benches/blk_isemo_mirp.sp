@@ -1,5 +1,5 @@
 * blk_isemo_mirp: block bench of the PMOS LS-IAFCM (DC error, Rout, phase, noise, step, start-up, idle leak)
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/isemo_mirp.spice
 .param vdd=1.8
 .temp 27

@@ -4,7 +4,7 @@ ISEMO block bench: isemo_vi alone (op, Gm and phase, input capacitance, noise, T
 * for the NMOS mirror inputs) with 0.1 pF each. VBN and VBP come from diode-connected units fed
 * by ideal 5 uA sources on their own supply (bench fixture only), so VDD carries the cell alone.
 * Gm = d(I(DA) - I(DB))/d(VINP - VINN). Excess phase = -arg Gm(10 MHz), lag positive.
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/isemo_vi.spice
 .param vdd=1.8
 .temp 27

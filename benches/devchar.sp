@@ -4,7 +4,7 @@ ISEMO device characterisation: VGS and gm/Id of each device type at 20 uA
 * types that ISEMO uses; a second pfet_01v8 at L = 0.5 um shows the short-channel VT.
 * The R line is the res_high_po_0p35 sheet value: a 0.35 x 35 um bar (100 squares).
 * gamma_*: white channel-noise factor, drain-current noise density over 4kT gm at 10 MHz.
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .option num_threads=1
 

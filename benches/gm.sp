@@ -4,7 +4,7 @@ ISEMO gm: Gm at 1 MHz and excess phase at 10 MHz, whole cell in its load
 * 0.85 V), read by ammeters outside the IP. gm_us = |I(OUTP)| and |I(OUTN)| per volt of
 * differential input, in uS at 1 MHz; phase_deg = the excess phase -arg(Gm) at 10 MHz of each
 * output (lag positive). vsd_tail_mv prints the V-I tail's source-drain voltage in mV at the operating point (DR-1).
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/isemo.spice
 .include isemo_load.spice
 .param vdd=1.8

@@ -3,7 +3,7 @@ ISEMO idd: supply current at 1.8 V, taken from a transient
 * V-I and bias have their own supply vddl, not counted). The transient starts from the
 * operating point and runs 10 us; idd_ma is the average of the DUT's supply current over the
 * last 5 us (a transient, since a failed operating point would silently become one).
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/isemo.spice
 .include isemo_load.spice
 .param vdd=1.8

@@ -6,7 +6,7 @@ ISEMO noise: input-referred noise, 1 kHz to 30 MHz, from .noise
 * vn_uv: input-referred rms over 1 kHz-30 MHz. ngspice's dec 20 sweep ends on its last grid
 * point, 28.2 MHz, so the stretch to 30 MHz is added at that point's density. Also printed: the density at 1 kHz and 13 MHz,
 * and the white estimate (13 MHz density over the band), whose difference from vn_uv is flicker.
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/isemo.spice
 .include isemo_load.spice
 .param vdd=1.8

@@ -4,7 +4,7 @@ ISEMO psr: supply dependency 100 (dIout/dVDD)/Iin at 20 uA (stretch row)
 * current over the supply (end points), in percent of 20 uA per volt: PADN carries NMOS_A out1,
 * PADP the NMOS_A out2 -> PMOS_A chain. The tester current is ideal, so this is the cell's own
 * dependency. reltol 1e-6.
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/isemo.spice
 .include isemo_load.spice
 .param vdd=1.8

@@ -8,7 +8,7 @@ ISEMO rout: output resistance of each output, NMOS and PMOS mirrors in parallel,
 * where OUT2's cascode, sharing K with OUT1 of the other output, couples the two outputs).
 * rout_op_mohm: each output alone at OUTP/OUTN in normal mode at the cell's own bias, 0.85 V
 * (a separate DUT instance in this deck).
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/isemo.spice
 .include isemo_load.spice
 .param vdd=1.8

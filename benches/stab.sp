@@ -9,7 +9,7 @@ ISEMO stab: overshoot of the output current after input and tester steps
 * overshoot_pct is each current's overshoot in percent of its step (isemo.measure overshoot,
 * run by the post command on stab1.dat and stab3.dat); run 2 has no step of its own in the
 * output current to normalise by, so it prints the peak deviation as dev_outstep_na.
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/isemo.spice
 .include isemo_load.spice
 .param vdd=1.8

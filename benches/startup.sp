@@ -9,7 +9,7 @@ ISEMO startup: bias and mirror start-up after a supply ramp
 * First, an operating point started with every mirror's K at 0 V (.nodeset, the dead state of
 * DR-3) at the full supply: k_*_v print where each K ends and op_outp_ua/op_outn_ua the output
 * currents (about 0 when all four mirrors run; about +-20 uA when one is dead).
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/isemo.spice
 .include isemo_load.spice
 .param vdd=1.8

@@ -12,7 +12,7 @@ ISEMO terr: systematic transfer error of each mirror, 2 to 50 uA, output at 0.85
 * output K), t1_top_mv (VDD - t1, the NMOS up-shifter's top node), g1_p_v (the PMOS mirror gate),
 * and the saturation margins VDS - Vdsat of NMOS M1 (one unit, xm1a) and M2 (xm2a) and of PMOS
 * M1 and M2 (|VDS| - |Vdsat|), in mV: dsat_m1n_mv, dsat_m2n_mv, dsat_m1p_mv, dsat_m2p_mv.
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/isemo.spice
 .param vdd=1.8
 .option num_threads=1

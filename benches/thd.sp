@@ -3,7 +3,7 @@ ISEMO thd: THD of the differential output current, 300 mVpp differential at 1 MH
 * (150 mV peak differential). The transient runs 2 us to settle and 4 periods after; wrdata
 * writes I(OUTP) and I(OUTN) and the post command (isemo.measure thd --diff) prints thd_db of
 * I(OUTP) - I(OUTN) over the last 4 periods, and its hd3_db.
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/isemo.spice
 .include isemo_load.spice
 .param vdd=1.8

@@ -8,7 +8,7 @@ ISEMO tm: test mode, pad readings against the internal probe
 * switch's drop. tm_rout: with ITA = ITB = 20 uA, rout_dev_pct = 100 (Rdc - Rac)/Rac for each
 * pad in turn (the other held at 0.85 V), where Rdc comes from the DC pad currents at 0.80 and
 * 0.90 V and Rac from .ac at 0.85 V, as benches/rout.sp takes it.
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/isemo.spice
 .include isemo_load.spice
 .param vdd=1.8

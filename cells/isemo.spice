@@ -17,7 +17,7 @@
 .include isemo_tg.spice
 .include isemo_tmctl.spice
 * the kit's standard cells (test-mode control), for runs by hand; signoff supplies its own
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .subckt isemo VDD VSS INP INN OUTP OUTN TM RST_N ITA ITB PADP PADN
 xbias VDD VSS VBP VBN isemo_bias
