@@ -4,6 +4,9 @@ ISEMO gm: Gm at 1 MHz and excess phase at 10 MHz, whole cell in its load
 * 0.85 V), read by ammeters outside the IP. gm_us = |I(OUTP)| and |I(OUTN)| per volt of
 * differential input, in uS at 1 MHz; phase_deg = the excess phase -arg(Gm) at 10 MHz of each
 * output (lag positive). vsd_tail_mv prints the V-I tail's source-drain voltage in mV at the operating point (DR-1).
+* Flatness: |Gm| of each output from 1 to 100 MHz (100 points a decade) into gm_ac.dat, in uS;
+* the post command (isemo.measure flatness) prints gm_ratio_10m, _20m, _30m = |Gm(f)| / |Gm(1 MHz)|
+* and the peak up to 100 MHz, gm_peak_us at gm_peak_mhz, for OUTP then OUTN. No row judges them.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/isemo.spice
 .include isemo_load.spice
@@ -50,5 +53,9 @@ let php = -180 / pi * cph(i(vap))
 let phn = -180 / pi * cph(-i(van))
 echo "phase_deg = $&php"
 echo "phase_deg = $&phn"
+ac dec 100 1meg 100meg
+let gmp = mag(i(vap)) * 1e6
+let gmn = mag(i(van)) * 1e6
+wrdata gm_ac.dat gmp gmn
 .endc
 .end

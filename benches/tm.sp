@@ -1,13 +1,21 @@
 ISEMO tm: test mode, pad readings against the internal probe
-* Test mode (TM high, RST_N high). Side A is read with ITB = 0: PADN gives NMOS_A out1 (a sink),
-* PADP gives the NMOS_A out2 -> PMOS_A chain (a source); both pads forced at 0.85 V.
+* Test mode (TM high, RST_N high), both pads forced at 0.85 V. Side A is read with ITB = 0: PADN
+* gives NMOS_A out1 (a sink), PADP the NMOS_A out2 -> PMOS_A chain (a source). Side B is read
+* with ITA = 0: PADP gives NMOS_B out1 (a sink), PADN the NMOS_B out2 -> PMOS_B chain (a source).
 * The internal probe is the read side's chain alone in the same deck (its own isemo_bias, an
-* isemo_mirn whose OUT2 feeds an isemo_mirp), fed by an equal tester current, its outputs forced
-* at the pad voltage through ammeters. terr_diff_pts = pad error minus probe error, in points of
-* 100 (Iout - Iin)/Iin, at 2, 20 and 50 uA for both pads (6 values). drop_*_mv: each pad
-* switch's drop. tm_rout: with ITA = ITB = 20 uA, rout_dev_pct = 100 (Rdc - Rac)/Rac for each
-* pad in turn (the other held at 0.85 V), where Rdc comes from the DC pad currents at 0.80 and
-* 0.90 V and Rac from .ac at 0.85 V, as benches/rout.sp takes it.
+* isemo_mirn whose OUT2 feeds an isemo_mirp), fed by an equal tester current through the same
+* 100 MOhm tester termination, its outputs forced at the pad voltage through ammeters; one
+* probe serves both sides, as side A and side B are the same chain. terr_diff_pts = pad error
+* minus probe error, in points of 100 (Iout - Iin)/Iin, at 2, 20 and 50 uA, both pads, side A
+* then side B (12 values). drop_*_mv: each pad switch's drop (side A).
+* tm_rout: with ITA = ITB = 20 uA, for each pad in turn (the other held at 0.85 V), Rdc from the
+* DC pad currents at two forced voltages against Rac, 1/Re(I(pad)) from .ac at 10 Hz at the
+* chord's own midpoint (as benches/rout.sp takes it): chords 0.5/0.6, 0.8/0.9 and 1.1/1.2 V,
+* so the rout row's window ends are read too. rout_dev_pct = 100 (Rdc - Rac)/Rac (6 values);
+* rout_dc_mohm is each chord's Rdc. A chord over the whole window (0.5/1.2 V at ss_hot read -27%
+* against the .ac value at 0.85 V) measures the curvature of I(V), not the tester's error, so
+* each chord is compared at its own midpoint. reltol 1e-6 and a small abstol: a 0.1 V chord of a
+* 100 MOhm output moves 1 nA in 20 uA.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/isemo.spice
 .include isemo_load.spice
@@ -45,6 +53,7 @@ vpop pop 0 0.85
 
 .control
 set num_threads=1
+* side A: ITA = I, ITB = 0; PADN is NMOS_A out1 (sink), PADP is PMOS_A (source)
 foreach iu 2e-6 20e-6 50e-6
   alter iita dc = $iu
   alter ipin dc = $iu
@@ -64,39 +73,53 @@ foreach iu 2e-6 20e-6 50e-6
   echo "drop_pn_mv = $&dropn"
   echo "drop_pp_mv = $&dropp"
 end
-* tm_rout: both sides at 20 uA; PADP first (PADN held at 0.85 V), then PADN
+* side B: ITA = 0, ITB = I; PADP is NMOS_B out1 (sink), PADN is PMOS_B (source)
+alter iita dc = 0
+foreach iu 2e-6 20e-6 50e-6
+  alter iitb dc = $iu
+  alter ipin dc = $iu
+  op
+  let en_pad = 100 * (-i(vpadp) - $iu) / $iu
+  let ep_pad = 100 * (i(vpadn) - $iu) / $iu
+  let en_prb = 100 * (-i(vpo1) - $iu) / $iu
+  let ep_prb = 100 * (i(vpop) - $iu) / $iu
+  let dn = en_pad - en_prb
+  let dp = ep_pad - ep_prb
+  echo "terr_diff_pts = $&dn"
+  echo "terr_diff_pts = $&dp"
+  echo "terr_b_padp_pct = $&en_pad"
+  echo "terr_b_padn_pct = $&ep_pad"
+end
+* tm_rout: both sides at 20 uA; PADP first (PADN held at 0.85 V), then PADN. Values that must
+* outlive an analysis's plot are kept as strings (set); the pad current is the small difference
+* of a sink and a source at the pad, so its six digits hold the chord's nA.
 alter iita dc = 20e-6
 alter iitb dc = 20e-6
-ac lin 1 10 10
-let racp = 1 / abs(real(i(vpadp)))
-set racp = $&racp
-alter vpadp dc = 0.80
-op
-let ip1 = i(vpadp)
-set ip1 = $&ip1
-alter vpadp dc = 0.90
-op
-let rdcp = 0.1 / abs(i(vpadp) - $ip1)
-let devp = 100 * (rdcp - $racp) / $racp
-echo "rout_dev_pct = $&devp"
-let rdcpm = rdcp / 1e6
-echo "rout_dc_mohm = $&rdcpm"
-alter vpadp dc = 0.85
-alter vpadp ac = 0
-alter vpadn ac = 1
-ac lin 1 10 10
-let racn = 1 / abs(real(i(vpadn)))
-set racn = $&racn
-alter vpadn dc = 0.80
-op
-let in1 = i(vpadn)
-set in1 = $&in1
-alter vpadn dc = 0.90
-op
-let rdcn = 0.1 / abs(i(vpadn) - $in1)
-let devn = 100 * (rdcn - $racn) / $racn
-echo "rout_dev_pct = $&devn"
-let rdcnm = rdcn / 1e6
-echo "rout_dc_mohm = $&rdcnm"
+foreach pad vpadp vpadn
+  alter $pad ac = 1
+  foreach vlo 0.5 0.8 1.1
+    let vmid = $vlo + 0.05
+    let vhi = $vlo + 0.1
+    set vmid = $&vmid
+    set vhi = $&vhi
+    alter $pad dc = $vmid
+    ac lin 1 10 10
+    let rac = 1 / abs(real(i($pad)))
+    set rac = $&rac
+    alter $pad dc = $vlo
+    op
+    let ilo = i($pad)
+    set ilo = $&ilo
+    alter $pad dc = $vhi
+    op
+    let rdc = ($vhi - $vlo) / abs(i($pad) - $ilo)
+    let dev = 100 * (rdc - $rac) / $rac
+    echo "rout_dev_pct = $&dev"
+    let rdcm = rdc / 1e6
+    echo "rout_dc_mohm = $&rdcm"
+  end
+  alter $pad dc = 0.85
+  alter $pad ac = 0
+end
 .endc
 .end

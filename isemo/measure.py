@@ -8,6 +8,9 @@ bench's post command runs this module, which reads the file and prints figures a
     python3 -m isemo.measure thd FILE --f0 1e6 [--periods 4] [--name thd_db]
     python3 -m isemo.measure settle FILE --t0 10e-6 [--tol 0.02 | --band 0.4e-6] [--name t_settle_us]
     python3 -m isemo.measure overshoot FILE --t0 3e-6 [--name overshoot_pct]
+    python3 -m isemo.measure flatness FILE --ref 1e6 --at 10e6 20e6 30e6 --to 100e6 [--name gm]
+    python3 -m isemo.measure noise-split FILE.raw --band 1e3 30e6 [--name noise_pct]
+    python3 -m isemo.measure loop FILE_V FILE_I [--name LOOP]
 
 FILE may name $SIGNOFF_DIR, as in "$SIGNOFF_DIR/thd.dat"; a relative name is taken inside
 $SIGNOFF_DIR where that is set.
@@ -16,6 +19,7 @@ $SIGNOFF_DIR where that is set.
 import argparse
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -60,6 +64,43 @@ def read_wrdata(path):
     if np.any(np.diff(scale) <= 0):
         raise MeasureError(f"{path}: the scale column does not rise strictly (swapped or repeated samples)")
     return np.column_stack([scale] + [data[:, k] for k in range(1, data.shape[1], 2)])
+
+
+def read_raw(path):
+    """Names and values of the first plot of an ngspice ASCII raw file (`set filetype=ascii`,
+    `write FILE`), as (names, array) with one row a point. Real plots only."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file (did the simulation run and write it?)")
+    text = path.read_text(errors="replace")
+    head, values = (text.split("\nValues:\n", 1) + [""])[:2]
+    fields = dict(line.split(":", 1) for line in head.splitlines() if ":" in line and not line.startswith("\t"))
+    try:
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise MeasureError(f"{path}: not an ngspice ASCII raw file (no variable or point count)") from None
+    if "complex" in fields.get("Flags", ""):
+        raise MeasureError(f"{path}: a complex plot; only real plots are read")
+    listing = head.split("Variables:\n", 1)[-1].splitlines()[:count]
+    names = []
+    for line in listing:
+        words = line.split()
+        if len(words) < 2:
+            raise MeasureError(f"{path}: garbled variable line {line[:60]!r}")
+        name = words[1]
+        names.append(name[2:-1] if name.startswith("v(") and name.endswith(")") else name)
+    if len(names) != count or points < 1:
+        raise MeasureError(f"{path}: {len(names)} variables listed where {count} are announced, {points} points")
+    try:
+        numbers = np.array(values.split(), dtype=float)
+    except ValueError:
+        raise MeasureError(f"{path}: the values hold a word that is not a number") from None
+    if numbers.size != points * (count + 1):
+        raise MeasureError(f"{path}: {numbers.size} numbers where {points} points of {count} variables need {points * (count + 1)}")
+    table = numbers.reshape(points, count + 1)
+    if not np.array_equal(table[:, 0], np.arange(points)) or not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path}: the points are out of order or hold values that are not finite")
+    return names, table[:, 1:]
 
 
 # --- Figures ---------------------------------------------------------------------------------
@@ -153,6 +194,179 @@ def overshoot_pct(t, y, t0):
     return float(max(beyond, 0.0) / abs(step) * 100)
 
 
+# --- Frequency responses ------------------------------------------------------------------
+
+def at_frequency(f, y, f0):
+    """y at f0, interpolated linearly on log f (the sweep's own grid)."""
+    f, y = np.asarray(f, float), np.asarray(y, float)
+    if not f[0] <= f0 <= f[-1]:
+        raise MeasureError(f"{f0:.4g} Hz is outside the sweep, {f[0]:.4g} to {f[-1]:.4g} Hz")
+    return float(np.interp(math.log(f0), np.log(f), y))
+
+
+def peak(f, y, stop):
+    """(value, frequency) of the largest y from the sweep's start up to `stop`. A maximum inside
+    the grid is refined by the parabola through it and its two neighbours, on log f."""
+    f, y = np.asarray(f, float), np.asarray(y, float)
+    keep = f <= stop * (1 + 1e-9)
+    if keep.sum() < 3:
+        raise MeasureError(f"fewer than three points of the sweep lie below {stop:.4g} Hz")
+    f, y = f[keep], y[keep]
+    k = int(np.argmax(y))
+    if k in (0, len(y) - 1):
+        return float(y[k]), float(f[k])
+    x = np.log(f[k - 1:k + 2])
+    a, b, c = np.polyfit(x - x[1], y[k - 1:k + 2], 2)
+    if a >= 0:
+        return float(y[k]), float(f[k])
+    top = -b / (2 * a)
+    return float(c - b * b / (4 * a)), float(math.exp(x[1] + top))
+
+
+# --- Loops ----------------------------------------------------------------------------------
+
+def return_ratio(tv, ti):
+    """Loop gain from Middlebrook's double injection: T = (Tv Ti - 1) / (Tv + Ti + 2), where Tv is
+    the voltage-injection ratio and Ti the current-injection ratio at the same break."""
+    return (tv * ti - 1) / (tv + ti + 2)
+
+
+def probe_return_ratio(data_v, data_i, injected=1.0):
+    """(f, T) from a loop probe's two ac runs (benches/stab_loops.sp).
+
+    data_v: columns f, Re v_r, Im v_r, Re v_f, Im v_f, with a voltage injected between the return
+    side r and the forward side f: Tv = -v_r / v_f. data_i: columns f, Re i_f, Im i_f, with
+    `injected` A driven into r, of which i_f goes on into f and i_r = injected - i_f into the
+    return side: Ti = i_r / i_f.
+    """
+    if data_v.shape[1] != 5 or data_i.shape[1] != 3:
+        raise MeasureError(f"a loop probe needs 4 value columns of run V and 2 of run I, not {data_v.shape[1] - 1} and {data_i.shape[1] - 1}")
+    f = data_v[:, 0]
+    if data_i.shape[0] != len(f) or not np.allclose(data_i[:, 0], f, rtol=1e-9):
+        raise MeasureError("runs V and I of a loop probe are not on the same frequencies")
+    v_r = data_v[:, 1] + 1j * data_v[:, 2]
+    v_f = data_v[:, 3] + 1j * data_v[:, 4]
+    i_f = data_i[:, 1] + 1j * data_i[:, 2]
+    if np.any(v_f == 0) or np.any(i_f == 0):
+        raise MeasureError("the probe's forward side took no signal: the loop is not broken where the probe sits")
+    return f, return_ratio(-v_r / v_f, (injected - i_f) / i_f)
+
+
+def phase_margin(f, t):
+    """(margin in degrees, frequency) at the worst crossing of |T| through 1.
+
+    T is the loop gain, positive at low frequency for negative feedback; its phase is unwrapped
+    from the sweep's first point, which must have |T| > 1 and a phase within 90 degrees of 0. At
+    each crossing (found on log f against log |T|) the margin is 180 degrees plus the phase;
+    the least margin of all crossings is returned, with its frequency.
+    """
+    f, t = np.asarray(f, float), np.asarray(t, complex)
+    magnitude = np.abs(t)
+    if len(f) < 2 or np.any(np.diff(f) <= 0) or np.any(magnitude == 0):
+        raise MeasureError("a loop gain needs a rising frequency sweep with no zero points")
+    phase = np.degrees(np.unwrap(np.angle(t)))
+    if not magnitude[0] > 1:
+        raise MeasureError(f"|T| = {magnitude[0]:.3g} at {f[0]:.4g} Hz: no loop gain at the sweep's start")
+    if abs(phase[0]) >= 90:
+        raise MeasureError(f"T's phase is {phase[0]:.1f} deg at {f[0]:.4g} Hz: positive feedback, or a sign slip in the probe")
+    level = np.log(magnitude)
+    found = []
+    for k in np.nonzero(np.sign(level[:-1]) != np.sign(level[1:]))[0]:
+        share = level[k] / (level[k] - level[k + 1])
+        crossing = math.exp(math.log(f[k]) + share * math.log(f[k + 1] / f[k]))
+        found.append((180 + phase[k] + share * (phase[k + 1] - phase[k]), crossing))
+    if not found:
+        raise MeasureError(f"|T| stays above 1 up to {f[-1]:.4g} Hz: widen the sweep")
+    margin, crossing = min(found)
+    return float(margin), float(crossing)
+
+
+# --- Noise ------------------------------------------------------------------------------------
+
+# Blocks of the whole cell (cells/isemo.spice) by device path; the first that matches takes the
+# device. The V-I is split into its pair, R_deg, the input followers (with their sinks and
+# their sinks' bias) and the tail. Device names inside a drawn mirror are the extraction's, so
+# a mirror is taken whole by its instance; its M1 alone is a subset read on the schematic only.
+NOISE_BLOCKS = [
+    ("mirn", r"xdut\.xmn_"),
+    ("mirp", r"xdut\.xmp_"),
+    ("vi_pair", r"xdut\.xvi\.xm[12]\."),
+    ("vi_rdeg", r"xdut\.xvi\.xrdg"),
+    ("vi_foll", r"xdut\.xvi\.x(mf|ms|rs|mb|rb)"),
+    ("vi_tail", r"xdut\.xvi\.xmt"),
+    ("vi_other", r"xdut\.xvi\."),
+    ("bias", r"xdut\.xbias\."),
+    ("switches", r"xdut\.x(sa|sb|sop|son|da|db|ta|tb|pp|pn)\."),
+    ("source", r"xsrc\."),
+    ("other", r""),
+]
+NOISE_SUBSETS = [("mirn_m1", r"xdut\.xmn_[ab]\.xm1[a-z]?\."), ("mirp_m1", r"xdut\.xmp_[ab]\.xm1[a-z]?\.")]
+
+
+def band_power(f, density, f_lo, f_hi):
+    """Integral of a noise density (per root hertz) squared over f_lo..f_hi, the sweep's grid.
+
+    Between grid points the power density follows a power law, as ngspice integrates it; past
+    the last point, up to f_hi, it stays at the last point's value (a sweep that ends short of
+    its stop frequency); f_lo must be on the grid's first point.
+    """
+    f, power = np.asarray(f, float), np.asarray(density, float) ** 2
+    if abs(f[0] - f_lo) > 1e-6 * f_lo or f[-1] > f_hi * (1 + 1e-9) or len(f) < 2:
+        raise MeasureError(f"the sweep runs {f[0]:.4g} to {f[-1]:.4g} Hz, not from {f_lo:.4g} up to at most {f_hi:.4g} Hz")
+    total = power[-1] * (f_hi - f[-1])
+    for f0, f1, p0, p1 in zip(f[:-1], f[1:], power[:-1], power[1:]):
+        if p0 <= 0 or p1 <= 0:
+            total += (p0 + p1) / 2 * (f1 - f0)
+            continue
+        slope = math.log(p1 / p0) / math.log(f1 / f0)
+        if abs(slope + 1) < 1e-9:
+            total += p0 * f0 * math.log(f1 / f0)
+        else:
+            total += p0 * f0 / (slope + 1) * ((f1 / f0) ** (slope + 1) - 1)
+    return total
+
+
+def noise_devices(names, table):
+    """{device path: output noise density} from ngspice's noise1 plot, each device's total only.
+
+    ngspice names a device's output density onoise.m.PATH or onoise_r.PATH (the letter is the
+    device type) and each of its sources that name plus .id, _thermal and the like: a name that
+    extends another by '.' or '_' is such a part and is left out.
+    """
+    columns = {name: table[:, k] for k, name in enumerate(names) if name.startswith("onoise") and name != "onoise_spectrum"}
+    devices = {}
+    for name, density in columns.items():
+        if any(name[:k] in columns for k, char in enumerate(name) if char in "._" and k > len("onoise")):
+            continue
+        path = re.sub(r"^onoise[._](?:[a-z]\.)?", "", name)
+        devices[path] = density
+    if not devices:
+        raise MeasureError("no device's noise in the plot: run .noise with a summary (pts_per_summary 1)")
+    return devices
+
+
+def noise_split(names, table, f_lo, f_hi):
+    """Shares (percent) of the output noise power over f_lo..f_hi by block (NOISE_BLOCKS), and of
+    the subsets of NOISE_SUBSETS that are found. The devices' powers must add up to that of
+    onoise_spectrum within 0.1%, so no device is missed or counted twice."""
+    if "frequency" not in names or "onoise_spectrum" not in names:
+        raise MeasureError("the plot has no frequency or onoise_spectrum: not ngspice's noise1 plot")
+    f = table[:, names.index("frequency")]
+    total = band_power(f, table[:, names.index("onoise_spectrum")], f_lo, f_hi)
+    powers = {path: band_power(f, density, f_lo, f_hi) for path, density in noise_devices(names, table).items()}
+    if total <= 0 or abs(sum(powers.values()) / total - 1) > 1e-3:
+        raise MeasureError(f"the devices' noise powers add up to {sum(powers.values()):.4g} V^2, the output's is {total:.4g} V^2")
+    shares = {name: 0.0 for name, _ in NOISE_BLOCKS}
+    for path, power in powers.items():
+        block = next(name for name, pattern in NOISE_BLOCKS if re.match(pattern, path))
+        shares[block] += 100 * power / total
+    for name, pattern in NOISE_SUBSETS:
+        found = [power for path, power in powers.items() if re.match(pattern, path)]
+        if found:
+            shares[name] = 100 * sum(found) / total
+    return shares
+
+
 def worst(values):
     """The value farthest from zero (a signed figure judged within +-limit)."""
     values = list(values)
@@ -190,11 +404,48 @@ def main(argv=None):
     p.add_argument("file")
     p.add_argument("--t0", type=float, required=True)
     p.add_argument("--name", default="overshoot_pct")
+    p = sub.add_parser("flatness", help="|y| at frequencies over its value at a reference, and its peak")
+    p.add_argument("file")
+    p.add_argument("--ref", type=float, required=True, help="reference frequency, Hz")
+    p.add_argument("--at", type=float, nargs="+", required=True, help="frequencies to compare, Hz")
+    p.add_argument("--to", type=float, required=True, help="the peak is sought up to here, Hz")
+    p.add_argument("--name", default="gm")
+    p.add_argument("--unit", default="", help="the file's unit, appended to the peak's name")
+    p = sub.add_parser("noise-split", help="shares of the output noise power by block, from a noise1 plot")
+    p.add_argument("file")
+    p.add_argument("--band", type=float, nargs=2, required=True, metavar=("F_LO", "F_HI"))
+    p.add_argument("--name", default="noise_pct")
+    p = sub.add_parser("loop", help="phase margin of a loop probe's two ac runs")
+    p.add_argument("file_v")
+    p.add_argument("file_i")
+    p.add_argument("--name", required=True)
     args = parser.parse_args(argv)
     try:
+        if args.what == "noise-split":
+            names, table = read_raw(_path(args.file))
+            for block, share in noise_split(names, table, *args.band).items():
+                print(f"{args.name}_{block} = {share:.4f}")
+            return 0
+        if args.what == "loop":
+            f, gain = probe_return_ratio(read_wrdata(_path(args.file_v)), read_wrdata(_path(args.file_i)))
+            margin, crossing = phase_margin(f, gain)
+            print(f"pm_{args.name}_deg = {margin:.4f}")
+            print(f"fc_{args.name}_mhz = {crossing / 1e6:.4f}")
+            return 0
         data = read_wrdata(_path(args.file))
         t, columns = data[:, 0], data[:, 1:]
-        if args.what == "thd":
+        if args.what == "flatness":
+            unit = f"_{args.unit}" if args.unit else ""
+            for y in np.abs(columns.T):
+                reference = at_frequency(t, y, args.ref)
+                if not reference > 0:
+                    raise MeasureError(f"|y| is 0 at the reference, {args.ref:.4g} Hz")
+                for f0 in args.at:
+                    print(f"{args.name}_ratio_{f0 / 1e6:g}m = {at_frequency(t, y, f0) / reference:.5f}")
+                value, frequency = peak(t, y, args.to)
+                print(f"{args.name}_peak{unit} = {value:.5g}")
+                print(f"{args.name}_peak_mhz = {frequency / 1e6:.4f}")
+        elif args.what == "thd":
             signals = [columns[:, 0] - columns[:, 1]] if args.diff else list(columns.T)
             if args.diff and columns.shape[1] < 2:
                 raise MeasureError("--diff needs two value columns")

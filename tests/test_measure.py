@@ -133,3 +133,278 @@ def test_cli_thd_prints_and_fails(tmp_path, capsys, monkeypatch):
     assert measure.main(["thd", "absent.dat", "--f0", "1e6"]) == 2
     assert "no such file" in capsys.readouterr().err
     assert measure.main(["thd", str(CASES / "garbled.dat"), "--f0", "1e6"]) == 2
+
+
+# --- Frequency responses: flatness and peak -------------------------------------------------
+
+def resonance(f, f0=60e6, q=2.0):
+    """|H| of a second-order low-pass with a known peak: Q / sqrt(1 - 1/(4 Q^2)) at
+    f0 sqrt(1 - 1/(2 Q^2))."""
+    x = f / f0
+    return 1 / np.sqrt((1 - x * x) ** 2 + (x / q) ** 2)
+
+
+def test_peak_of_a_known_resonance():
+    f = np.logspace(6, 8, 201)                               # 100 points a decade, as gm.sp
+    value, frequency = measure.peak(f, resonance(f), 100e6)
+    assert value == pytest.approx(2 / math.sqrt(1 - 1 / 16), rel=1e-3)
+    assert frequency == pytest.approx(60e6 * math.sqrt(1 - 1 / 8), rel=2e-3)
+
+
+def test_peak_picks_the_higher_of_two_in_both_orders():
+    f = np.logspace(6, 8, 201)
+    low, high = resonance(f, 10e6, 1.5), resonance(f, 50e6, 3.0)
+    assert measure.peak(f, low + 0.2 * high, 100e6)[1] == pytest.approx(10e6 * math.sqrt(1 - 1 / 4.5), rel=0.02)
+    assert measure.peak(f, 0.2 * low + high, 100e6)[1] == pytest.approx(50e6 * math.sqrt(1 - 1 / 18), rel=0.02)
+
+
+def test_peak_only_up_to_its_stop():
+    f = np.logspace(6, 8.3, 231)
+    value, frequency = measure.peak(f, resonance(f, 150e6, 4.0), 100e6)   # still rising at 100 MHz
+    assert frequency == pytest.approx(100e6, rel=1e-6)
+    assert value == pytest.approx(float(resonance(np.array([100e6]), 150e6, 4.0)[0]), rel=1e-6)
+
+
+def test_value_at_a_frequency_and_outside():
+    f = np.logspace(6, 8, 201)
+    assert measure.at_frequency(f, resonance(f), 20e6) == pytest.approx(float(resonance(np.array([20e6]))[0]), rel=1e-4)
+    with pytest.raises(MeasureError):
+        measure.at_frequency(f, resonance(f), 200e6)
+
+
+def test_cli_flatness(tmp_path, capsys):
+    f = np.logspace(6, 8, 201)
+    write(tmp_path / "gm.dat", f, 100 * resonance(f), 100 * resonance(f, 30e6, 1.0))
+    assert measure.main(["flatness", str(tmp_path / "gm.dat"), "--ref", "1e6", "--at", "10e6", "30e6",
+                         "--to", "100e6", "--name", "gm", "--unit", "us"]) == 0
+    out = capsys.readouterr().out
+    ratios = [float(line.split("=")[1]) for line in out.splitlines() if line.startswith("gm_ratio_30m")]
+    assert ratios[0] == pytest.approx(float(resonance(np.array([30e6]))[0] / resonance(np.array([1e6]))[0]), rel=1e-4)
+    assert ratios[1] == pytest.approx(1.0 / float(resonance(np.array([1e6]), 30e6, 1.0)[0]), rel=5e-4)
+    peaks = [float(line.split("=")[1]) for line in out.splitlines() if line.startswith("gm_peak_us")]
+    assert peaks[0] == pytest.approx(200 / math.sqrt(1 - 1 / 16), rel=1e-3)
+    assert measure.main(["flatness", str(tmp_path / "absent.dat"), "--ref", "1e6", "--at", "10e6", "--to", "1e8"]) == 2
+
+
+# --- Loops: double injection and phase margin -------------------------------------------------
+
+def probe_runs(f, gain=10.0, r_in=10e3, c_in=1e-12, r_out=1e3, c_out=0.5e-12):
+    """What the probe of stab_loops.sp reads on a loop whose return ratio is known: a controlled
+    source -gain v_f behind r_out (with c_out at the return node r) drives the forward node f,
+    loaded by r_in || c_in. Returns (data_v, data_i, T)."""
+    s = 2j * np.pi * f
+    y_in, y_out = 1 / r_in + s * c_in, s * c_out
+    # run V: v_f - v_r = 1; the current r_out -> r feeds c_out and, through the source, y_in
+    v_f = (1 / r_out + y_out) / (y_in + (gain + 1) / r_out + y_out)
+    v_r = v_f - 1
+    # run I: 1 A into the joined node: v (1/r_out + y_out + y_in) + gain v / r_out = 1
+    v = 1 / (y_in + y_out + (1 + gain) / r_out)
+    i_f = v * y_in
+    # the return ratio at the controlled source: 1 V on its control comes back as
+    # gain / r_out / (y_in + y_out + 1 / r_out) on the joined node
+    t = gain / r_out / (y_in + 1 / r_out + y_out)
+    data_v = np.column_stack([f, v_r.real, v_r.imag, v_f.real, v_f.imag])
+    data_i = np.column_stack([f, i_f.real, i_f.imag])
+    return data_v, data_i, t
+
+
+def test_probe_gives_the_known_return_ratio():
+    f = np.logspace(5, 10, 101)
+    data_v, data_i, t = probe_runs(f)
+    found_f, found_t = measure.probe_return_ratio(data_v, data_i)
+    assert np.allclose(found_f, f)
+    assert np.allclose(found_t, t, rtol=1e-9)
+    assert abs(found_t[0]) == pytest.approx(10 * 10 / 11, rel=1e-6)     # A Rin / (Rin + Rout)
+
+
+def test_probe_catches_a_swapped_side():
+    f = np.logspace(5, 10, 101)
+    data_v, data_i, t = probe_runs(f)
+    swapped = data_v[:, [0, 3, 4, 1, 2]]                                  # r and f exchanged
+    _, found = measure.probe_return_ratio(swapped, data_i)
+    assert not np.allclose(found, t, rtol=0.1)
+    with pytest.raises(MeasureError):
+        measure.probe_return_ratio(data_v[:, :3], data_i)
+
+
+def two_pole(f, t0, p1, p2):
+    s = 1j * f
+    return t0 / ((1 + s / p1) * (1 + s / p2))
+
+
+def test_phase_margin_of_a_two_pole_loop():
+    f = np.logspace(3, 10, 701)
+    t0, p1, p2 = 1000.0, 1e4, 10e6
+    # crossing: t0 = |1 + jf/p1| |1 + jf/p2|, solved on a fine grid
+    fine = np.logspace(6, 9, 300001)
+    fc = fine[np.argmin(np.abs(np.abs(two_pole(fine, t0, p1, p2)) - 1))]
+    expected = 180 - math.degrees(math.atan(fc / p1) + math.atan(fc / p2))
+    margin, crossing = measure.phase_margin(f, two_pole(f, t0, p1, p2))
+    assert crossing == pytest.approx(fc, rel=2e-3)
+    assert margin == pytest.approx(expected, abs=0.2)
+    assert 40 < margin < 60
+
+
+def shaped_loop(f, phases):
+    """A loop gain whose log10 |T| runs 2 -> 0 at 1 MHz -> -0.5 -> 0 at 10 MHz -> 0.3 -> 0 at
+    10^7.6 Hz -> -2 (three crossings), with the phase (degrees) at 1 kHz, at the three crossings
+    and at 10 GHz as given, linear on log f between."""
+    lf = np.log10(f)
+    level = np.interp(lf, [3, 6, 6.5, 7, 7.3, 7.6, 10], [2, 0, -0.5, 0, 0.3, 0, -2])
+    phase = np.interp(lf, [3, 6, 7, 7.6, 10], phases)
+    return 10 ** level * np.exp(1j * np.radians(phase))
+
+
+def test_phase_margin_takes_the_worst_crossing_in_both_orders():
+    f = np.logspace(3, 10, 700)
+    margin, crossing = measure.phase_margin(f, shaped_loop(f, [-10, -150, -100, -120, -170]))
+    assert margin == pytest.approx(30, abs=0.5)
+    assert crossing == pytest.approx(1e6, rel=0.01)
+    margin, crossing = measure.phase_margin(f, shaped_loop(f, [-10, -120, -100, -150, -170]))
+    assert margin == pytest.approx(30, abs=0.5)
+    assert crossing == pytest.approx(10 ** 7.6, rel=0.01)
+
+
+def test_phase_margin_refuses_positive_feedback_and_no_crossing():
+    f = np.logspace(3, 10, 701)
+    with pytest.raises(MeasureError, match="positive feedback"):
+        measure.phase_margin(f, -two_pole(f, 1000.0, 1e4, 50e6))
+    with pytest.raises(MeasureError, match="stays above 1"):
+        measure.phase_margin(f, two_pole(f, 1e9, 1e4, 50e6))
+    with pytest.raises(MeasureError, match="no loop gain"):
+        measure.phase_margin(f, two_pole(f, 0.5, 1e4, 50e6))
+
+
+def test_cli_loop_prints_and_fails(tmp_path, capsys):
+    f = np.logspace(5, 10, 101)
+    data_v, data_i, t = probe_runs(f)
+    write(tmp_path / "v.dat", f, *data_v[:, 1:].T)
+    write(tmp_path / "i.dat", f, *data_i[:, 1:].T)
+    assert measure.main(["loop", str(tmp_path / "v.dat"), str(tmp_path / "i.dat"), "--name", "toy"]) == 0
+    out = capsys.readouterr().out
+    assert float(out.split("pm_toy_deg =")[1].split()[0]) == pytest.approx(measure.phase_margin(f, t)[0], abs=1e-3)
+    assert measure.main(["loop", str(tmp_path / "v.dat"), str(tmp_path / "absent.dat"), "--name", "toy"]) == 2
+
+
+# --- Noise: band power and the split by block ---------------------------------------------------
+
+def test_band_power_known_shapes():
+    f = 1e3 * 10 ** (np.arange(90) / 20)                                  # dec 20 from 1 kHz
+    white = np.full_like(f, 40e-9)
+    assert measure.band_power(f, white, 1e3, 30e6) == pytest.approx((40e-9) ** 2 * (30e6 - 1e3), rel=1e-9)
+    flicker = 1e-6 / np.sqrt(f)                                           # power 1e-12 / f
+    expected = 1e-12 * math.log(f[-1] / 1e3) + 1e-12 / f[-1] * (30e6 - f[-1])
+    assert measure.band_power(f, flicker, 1e3, 30e6) == pytest.approx(expected, rel=1e-9)
+    steep = 1e-3 / f                                                      # power 1e-6 / f^2
+    expected = 1e-6 * (1 / 1e3 - 1 / f[-1]) + 1e-6 / f[-1] ** 2 * (30e6 - f[-1])
+    assert measure.band_power(f, steep, 1e3, 30e6) == pytest.approx(expected, rel=1e-9)
+    assert measure.band_power(f, 2 * white, 1e3, 30e6) == pytest.approx(4 * measure.band_power(f, white, 1e3, 30e6))
+    with pytest.raises(MeasureError):
+        measure.band_power(f, white, 10e3, 30e6)
+
+
+def noise_plot(path, shares, drop=None):
+    """An ngspice ASCII raw noise1 plot whose devices carry these shares of a white output noise,
+    each with its parts (.id, .1overf or _thermal), as ngspice writes them."""
+    f = 1e3 * 10 ** (np.arange(90) / 20)
+    names, columns = ["frequency"], [f]
+    total = 0.0
+    for device, share in shares.items():
+        density = np.full_like(f, math.sqrt(share) * 1e-8)
+        total += share
+        if device == drop:
+            continue
+        names.append(device)
+        columns.append(density)
+        for part in ((".id", ".1overf") if device.startswith("onoise.m") else ("_thermal", "_1overf")):
+            names.append(device + part)
+            columns.append(density * (0.8 if part in (".id", "_thermal") else 0.6))
+    names.append("onoise_spectrum")
+    columns.append(np.full_like(f, math.sqrt(total) * 1e-8))
+    lines = ["Title: noise", "Date: today", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {len(f)}", "Variables:"]
+    lines += [f"\t{k}\t{name}\tvoltage-density" for k, name in enumerate(names)]
+    lines.append("Values:")
+    for k in range(len(f)):
+        lines.append(f" {k}\t{columns[0][k]:.15e}")
+        lines += [f"\t{column[k]:.15e}" for column in columns[1:]]
+    path.write_text("\n".join(lines) + "\n")
+
+
+SHARES = {
+    "onoise.m.xdut.xmn_a.xm1a.msky130_fd_pr__nfet_01v8_lvt": 0.20,
+    "onoise.m.xdut.xmn_b.xm1a.msky130_fd_pr__nfet_01v8_lvt": 0.20,
+    "onoise.m.xdut.xmn_a.xm2a.msky130_fd_pr__nfet_01v8_lvt": 0.10,
+    "onoise.m.xdut.xmp_b.xm3.msky130_fd_pr__pfet_01v8": 0.05,
+    "onoise_r.xdut.xvi.xrdga.x0.rbody": 0.25,
+    "onoise.m.xdut.xvi.xm1.msky130_fd_pr__pfet_01v8": 0.15,
+    "onoise_rita": 0.05,
+}
+
+
+def test_noise_split_known_shares(tmp_path):
+    noise_plot(tmp_path / "n.raw", SHARES)
+    names, table = measure.read_raw(tmp_path / "n.raw")
+    shares = measure.noise_split(names, table, 1e3, 30e6)
+    assert shares["mirn"] == pytest.approx(50.0, abs=1e-6)
+    assert shares["mirp"] == pytest.approx(5.0, abs=1e-6)
+    assert shares["vi_rdeg"] == pytest.approx(25.0, abs=1e-6)
+    assert shares["vi_pair"] == pytest.approx(15.0, abs=1e-6)
+    assert shares["other"] == pytest.approx(5.0, abs=1e-6)
+    assert shares["mirn_m1"] == pytest.approx(40.0, abs=1e-6)
+    assert "mirp_m1" not in shares                                      # no M1 of a PMOS mirror here
+    assert sum(shares[name] for name, _ in measure.NOISE_BLOCKS) == pytest.approx(100.0)
+
+
+def test_noise_split_refuses_a_missing_device(tmp_path):
+    noise_plot(tmp_path / "n.raw", SHARES, drop="onoise_r.xdut.xvi.xrdga.x0.rbody")
+    names, table = measure.read_raw(tmp_path / "n.raw")
+    with pytest.raises(MeasureError, match="add up"):
+        measure.noise_split(names, table, 1e3, 30e6)
+
+
+@pytest.mark.parametrize("name", ["truncated.raw", "garbled.raw"])
+def test_bad_raw_files_fail(name):
+    with pytest.raises(MeasureError):
+        measure.read_raw(CASES / name)
+
+
+def test_cli_noise_split_fails_on_bad_input(tmp_path, capsys):
+    assert measure.main(["noise-split", str(tmp_path / "absent.raw"), "--band", "1e3", "30e6"]) == 2
+    assert measure.main(["noise-split", str(CASES / "truncated.raw"), "--band", "1e3", "30e6"]) == 2
+    noise_plot(tmp_path / "n.raw", SHARES)
+    assert measure.main(["noise-split", str(tmp_path / "n.raw"), "--band", "1e3", "30e6"]) == 0
+    out = capsys.readouterr().out
+    assert float(out.split("noise_pct_vi_rdeg =")[1].split()[0]) == pytest.approx(25.0, abs=1e-3)
+
+
+# --- The loop probe's copy of a mirror (benches/stab_loops.py) ----------------------------------
+
+def load_stab_loops():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("stab_loops", Path(__file__).parents[1] / "benches/stab_loops.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_probe_copy_moves_every_gate_of_the_broken_net():
+    stab_loops = load_stab_loops()
+    source = (Path(__file__).parents[1] / "cells/isemo_mirn.spice").read_text()
+    text, added, sides = stab_loops.broken_mirror(source, "isemo_mirn", ["d1", "x"])
+    assert added == ["d1", "d1_lpf", "x", "x_lpf"]
+    gates = [line.split()[2] for line in text.splitlines() if line.startswith("x") and "fet" in line]
+    before = [line.split()[2] for line in source.splitlines() if line.startswith("x") and "fet" in line]
+    assert "d1" not in gates and "x" not in gates
+    assert gates.count("d1_lpf") == before.count("d1") > 0
+    assert gates.count("x_lpf") == before.count("x") > 0
+    with pytest.raises(stab_loops.ProbeError):
+        stab_loops.broken_mirror(source, "isemo_mirn", ["out1"])          # no gate on OUT1
+
+
+def test_probe_top_level_has_both_sides_of_each_loop():
+    stab_loops = load_stab_loops()
+    text = stab_loops.probe_cells()
+    head = next(line for line in text.splitlines() if line.startswith(".subckt isemo_lp "))
+    assert head.split()[-8:] == ["xmn_a_d1", "xmn_a_d1_lpf", "xmn_a_x", "xmn_a_x_lpf",
+                                 "PA_IN", "xmp_a_in_lpf", "xmp_a_x", "xmp_a_x_lpf"]

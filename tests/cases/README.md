@@ -4,3 +4,7 @@ Inputs written for the project's own tests (none taken from elsewhere):
 - garbled.dat: a wrdata file whose last value is text, which the reader must refuse.
 - ragged.dat: a wrdata file whose second row has fewer columns, which the reader must refuse.
 - swapped_scale.dat: a wrdata file with two samples out of time order, which the reader must refuse.
+- truncated.raw: an ngspice ASCII raw file that announces three points and holds two and a half,
+  which the raw reader must refuse.
+- garbled.raw: an ngspice ASCII raw file whose last value is a word, which the raw reader must
+  refuse.
