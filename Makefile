@@ -10,7 +10,7 @@ BENCHES = gm thd noise idd rout terr tm stab startup psr
 CONFIGS = $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup main test pytest signoff pending clean
+.PHONY: setup main test pytest signoff pending clean layout
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
@@ -21,12 +21,30 @@ main:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# The drawn mirrors: klayout.db scripts write build/gds/ (never committed), which the analog
+# configurations signoff/isemo_mirn.toml and isemo_mirp.toml check and extract.
+LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),$(PYTHON))
+layout:
+	$(LAYOUT_PYTHON) layout/isemo_mirn.py
+	$(LAYOUT_PYTHON) layout/isemo_mirp.py
+
+signoff: layout
 	@status=0; for c in $(SIGNOFF_CONFIGS); do echo "== signoff run $$c"; \
 	  signoff run $$c -j $(JOBS) || status=1; done; exit $$status
 
 pending:
 	@echo "== signoff/pending: every row not yet met and every part not yet built"; cat signoff/pending
+
+# The crossings that the specification's ranges allow and the four sign-off corners do not visit
+# (signoff/isemo_crossings.toml: sf, fs, ff_hot_lv, ss_cold_lp, ff_hot_hp, ss_cold_hv): the short
+# whole-cell benches once at each, with the drawn mirrors extracted, on their own while working.
+# `make signoff` (CI) runs the same configuration among the others, so every crossing stays a
+# row. Reports go to build/crossings; docs/crossings.md holds the figures. Exits 1 while a
+# crossing row is missed.
+CROSSINGS_JOBS ?= 4
+.PHONY: crossings
+crossings: layout
+	signoff run signoff/isemo_crossings.toml -j $(CROSSINGS_JOBS) --out build/crossings
 
 test: pytest pending signoff
 

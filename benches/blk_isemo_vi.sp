@@ -1,9 +1,14 @@
 ISEMO block bench: isemo_vi alone (op, Gm and phase, input capacitance, noise, THD)
+* ==================================================================================================
+* blk_isemo_vi.sp: isemo_vi alone: op, Gm and phase, input capacitance, noise, THD
+* ==================================================================================================
 * INP and INN are driven through 100 Ohm res_high_po from a differential source at 0.85 V common
 * mode (ideal balun: noiseless E sources). DA and DB source into 0.3 V sources (ammeters standing
 * for the NMOS mirror inputs) with 0.1 pF each. VBN and VBP come from diode-connected units fed
 * by ideal 5 uA sources on their own supply (bench fixture only), so VDD carries the cell alone.
-* Gm = d(I(DA) - I(DB))/d(VINP - VINN). Excess phase = -arg Gm(10 MHz), lag positive.
+* Gm = d(I(DA) - I(DB))/d(VINP - VINN), the pair and its HD3 copy together. Excess phase =
+* -arg Gm(10 MHz), lag positive. vi_copy_ua is the copy's current a side, vi_copy_vsd its
+* tail's VSD.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/isemo_vi.spice
 .param vdd=1.8
@@ -56,8 +61,12 @@ let gm1_us = @m.xdut.xm1.msky130_fd_pr__pfet_01v8[gm]*1e6
 let gmf_us = @m.xdut.xmfp.msky130_fd_pr__nfet_01v8_lvt[gm]*1e6
 let vdsat_tail = @m.xdut.xmt1.msky130_fd_pr__pfet_01v8[vdsat]
 * R_deg from its own DC drops (each half carries its side's current): includes the TC
-let rdeg_k = ((v(xdut.sc) - v(xdut.sp))/i(vdb) + (v(xdut.sc) - v(xdut.sn))/i(vda))*1e-3
+let id_m1 = @m.xdut.xm1.msky130_fd_pr__pfet_01v8[id]
+let id_m2 = @m.xdut.xm2.msky130_fd_pr__pfet_01v8[id]
+let rdeg_k = ((v(xdut.sc) - v(xdut.sp))/id_m1 + (v(xdut.sc) - v(xdut.sn))/id_m2)*1e-3
 let loop_gain = gm1_us*rdeg_k*1e-3/2
+let copy_ua = @m.xdut.xma1.msky130_fd_pr__pfet_01v8[id]*1e6
+let copy_vsd = v(vdd) - v(xdut.sq)
 echo "vi_idd_ua = $&idd_ua"
 echo "vi_ida_ua = $&ida_ua"
 echo "vi_idb_ua = $&idb_ua"
@@ -68,6 +77,8 @@ echo "vi_gm1_us = $&gm1_us"
 echo "vi_gm_follower_us = $&gmf_us"
 echo "vi_rdeg_kohm = $&rdeg_k"
 echo "vi_loop_gain = $&loop_gain"
+echo "vi_copy_ua = $&copy_ua"
+echo "vi_copy_vsd = $&copy_vsd"
 
 * ---- small signal: Gm, phase, input capacitance ----
 ac dec 50 10k 1g

@@ -1,4 +1,7 @@
 ISEMO device characterisation: VGS and gm/Id of each device type at 20 uA
+* ==================================================================================================
+* devchar.sp: VGS, gm/Id and channel-noise factor of each device type ISEMO uses, at 20 uA
+* ==================================================================================================
 * Each device is diode-connected (VDS = VGS) and fed 20 uA; gm/Id is taken from a
 * +-1% step of the current (dI/dV over I). W = 10 um, L = 1 um for the three MOS
 * types that ISEMO uses; a second pfet_01v8 at L = 0.5 um shows the short-channel VT.

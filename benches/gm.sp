@@ -1,9 +1,13 @@
 ISEMO gm: Gm at 1 MHz and excess phase at 10 MHz, whole cell in its load
+* ==================================================================================================
+* gm.sp: Gm at 1 MHz, excess phase at 10 MHz and |Gm| flatness, whole cell in its load
+* ==================================================================================================
 * Normal mode. INP and INN at 0.85 V common mode through 100 Ohm res_high_po, driven
 * differentially (+-0.5 V ac); each output into isemo_load (2 pF, the next isemo_vi, 10 kOhm to
 * 0.85 V), read by ammeters outside the IP. gm_us = |I(OUTP)| and |I(OUTN)| per volt of
 * differential input, in uS at 1 MHz; phase_deg = the excess phase -arg(Gm) at 10 MHz of each
-* output (lag positive). vsd_tail_mv prints the V-I tail's source-drain voltage in mV at the operating point (DR-1).
+* output (lag positive). vsd_tail_mv prints the V-I tail's source-drain voltage in mV at the
+* operating point (DR-1).
 * Flatness: |Gm| of each output from 1 to 100 MHz (100 points a decade) into gm_ac.dat, in uS;
 * the post command (isemo.measure flatness) prints gm_ratio_10m, _20m, _30m = |Gm(f)| / |Gm(1 MHz)|
 * and the peak up to 100 MHz, gm_peak_us at gm_peak_mhz, for OUTP then OUTN. No row judges them.

@@ -1,4 +1,7 @@
 ISEMO idd: supply current at 1.8 V, taken from a transient
+* ==================================================================================================
+* idd.sp: supply current of the whole cell in normal mode, from a transient
+* ==================================================================================================
 * Normal mode, inputs at 0.85 V through 100 Ohm, outputs into isemo_load (whose next-stage
 * V-I and bias have their own supply vddl, not counted). The transient starts from the
 * operating point and runs 10 us; idd_ma is the average of the DUT's supply current over the

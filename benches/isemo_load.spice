@@ -1,5 +1,6 @@
-* Bench fixtures around ISEMO (not part of the IP).
-*
+* ==================================================================================================
+* isemo_load.spice: bench fixtures around ISEMO (load, source, control), not part of the IP
+* ==================================================================================================
 * isemo_load: what each output of ISEMO drives in the filter. Per output: 2 pF cap_mim_m3_1
 * (31.5 x 31.5 um, 2.00 pF at tt), the next stage's input (a second isemo_vi, biased as in use by
 * its own isemo_bias on its own supply VDDL so that the DUT's supply current stays apart), and

@@ -1,11 +1,15 @@
 ISEMO noise: input-referred noise, 1 kHz to 30 MHz, from .noise
+* ==================================================================================================
+* noise.sp: input-referred noise over 1 kHz-30 MHz, and each block's share of it
+* ==================================================================================================
 * Normal mode; the outputs go into noiseless 0.85 V sources (vop, von) and the differential
 * output current I(vop) - I(von) is turned into a voltage by noiseless CCVS (1 kOhm each).
 * The input is one source vid in series with INP's 100 Ohm lead, so the gain that .noise uses
 * to refer the output to the input is this same bench's 2 Gm x 1 kOhm.
 * vn_uv: input-referred rms over 1 kHz-30 MHz. ngspice's dec 20 sweep ends on its last grid
-* point, 28.2 MHz, so the stretch to 30 MHz is added at that point's density. Also printed: the density at 1 kHz and 13 MHz,
-* and the white estimate (13 MHz density over the band), whose difference from vn_uv is flicker.
+* point, 28.2 MHz, so the stretch to 30 MHz is added at that point's density. Also printed: the
+* density at 1 kHz and 13 MHz, and the white estimate (13 MHz density over the band), whose
+* difference from vn_uv is flicker.
 * vn_gm1m_uv: the same run's output noise over 1 kHz-30 MHz (the same stretch to 30 MHz)
 * referred by the gain at 1 MHz alone (2 Gm(1 MHz) x 1 kOhm, from .ac), where vn_uv divides
 * each frequency by its own gain, which peaks (|Gm| 1.5x at 30 MHz, gm bench). gain_1m is that

@@ -1,4 +1,7 @@
 ISEMO psr: supply dependency 100 (dIout/dVDD)/Iin at 20 uA (stretch row)
+* ==================================================================================================
+* psr.sp: supply dependency of the test-mode pad currents at 20 uA
+* ==================================================================================================
 * Test mode reading side A (ITA = 20 uA, ITB = 0); pads forced at 0.85 V. The supply is the
 * corner's vdd plus vstep, stepped -25, 0, +25 mV; sd_pct_per_v is the slope of each pad
 * current over the supply (end points), in percent of 20 uA per volt: PADN carries NMOS_A out1,

@@ -1,9 +1,13 @@
 ISEMO rout: output resistance of each output, NMOS and PMOS mirrors in parallel, 20 uA
+* ==================================================================================================
+* rout.sp: output resistance of each output at 20 uA, test mode and normal mode
+* ==================================================================================================
 * Test mode (TM high, RST_N high): the tester forces ITA = ITB = 20 uA into the NMOS mirror
 * inputs, so every mirror runs at 20 uA, and PADP/PADN reach the internal outputs OP/ON (where
 * NMOS_B out1 and PMOS_A out, and NMOS_A out1 and PMOS_B out, sit in parallel). Each pad in
 * turn is forced to 0.5, 0.85 and 1.2 V with 1 V ac while the other stays at 0.85 V with no ac
-* (each output's own resistance, 1/y11); rout_mohm = 1/Re(I(pad)) at 10 Hz (the real part, so the output capacitance does not count), in MOhm (6 values).
+* (each output's own resistance, 1/y11); rout_mohm = 1/Re(I(pad)) at 10 Hz (the real part, so
+* the output capacitance does not count), in MOhm (6 values).
 * rout_dm_mohm: both pads driven in antiphase at 0.85 V (the differential use in the filter,
 * where OUT2's cascode, sharing K with OUT1 of the other output, couples the two outputs).
 * rout_op_mohm: each output alone at OUTP/OUTN in normal mode at the cell's own bias, 0.85 V

@@ -1,4 +1,7 @@
 ISEMO stab: overshoot of the output current after input and tester steps, and loop margins
+* ==================================================================================================
+* stab.sp: overshoot after input, output and tester steps; IAFCM loop margins (stab_loops)
+* ==================================================================================================
 * Run 1, normal mode: INP and INN step by +-25 mV (50 mV differential, 5 ns edges, through
 * their 100 Ohm leads) at 3 us; I(OUTP) and I(OUTN) into isemo_load (2 pF, next stage,
 * 10 kOhm to 0.85 V). Run 2, normal mode: the load's 0.85 V reference steps by +50 mV at 3 us

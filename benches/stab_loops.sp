@@ -1,4 +1,7 @@
 ISEMO stab loops: return ratio and phase margin of each IAFCM loop, normal and test mode
+* ==================================================================================================
+* stab_loops.sp: return ratio and phase margin of each IAFCM loop, the stab bench's post step
+* ==================================================================================================
 * Run by benches/stab_loops.py, the stab bench's post step, in that run's folder and at its
 * corner; not a bench of its own. The product cell has no place for a loop-breaking probe (no
 * ideal element in the IP), so this deck simulates a probe copy of the whole cell, isemo_lp, in

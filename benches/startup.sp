@@ -1,4 +1,7 @@
 ISEMO startup: bias and mirror start-up after a supply ramp
+* ==================================================================================================
+* startup.sp: bias and mirror start-up after a supply ramp (10 us and 1 ms), and the dead-state op
+* ==================================================================================================
 * Normal mode, inputs at 0.85 V, outputs into isemo_load. VDD (and the load's own supply) ramp
 * from 0 to vdd in 10 us (run 1) and in 1 ms (run 2). Judged from the ramp's end: the DUT's
 * supply current within 2% of its final value (every bias branch: bias, tails, followers,
@@ -14,6 +17,12 @@ ISEMO startup: bias and mirror start-up after a supply ramp
 .include isemo_load.spice
 .param vdd=1.8
 .option num_threads=1
+* Gear (order 2) integration: with the trapezoidal rule the step in dV/dt at the ramp's end
+* leaves the supply current alternating from one 20 ns sample to the next without decaying
+* (383.3 / 385.7 uA at ss_cold_hv, schematic, this deck by hand), and the 2% band can read that
+* numerical ringing as the cell's; gear damps it (384.5 uA flat) and leaves the cell's own settling.
+* The mirror loops' own ringing (near 150 MHz) is not resolved by the 20 ns step with either method.
+.option method=gear
 
 .param tramp=10u
 * the DC value serves the operating point below; the transients (uic) start from the PWL's 0 V

@@ -10,8 +10,12 @@ ISEMO terr: systematic transfer error of each mirror, 2 to 50 uA, output at 0.85
 * mismatch rows. reltol 1e-6: 0.5% of 2 uA is 10 nA.
 * Headroom prints at 2 and 50 uA (DR-5, DR-6; no row judges them): k_n_v and k_p_v (each loop's
 * output K), t1_top_mv (VDD - t1, the NMOS up-shifter's top node), g1_p_v (the PMOS mirror gate),
-* and the saturation margins VDS - Vdsat of NMOS M1 (one unit, xm1a) and M2 (xm2a) and of PMOS
-* M1 and M2 (|VDS| - |Vdsat|), in mV: dsat_m1n_mv, dsat_m2n_mv, dsat_m1p_mv, dsat_m2p_mv.
+* and the saturation margins VDS - Vdsat of NMOS M1 and M2 and of PMOS M1 and M2 (|VDS| - |Vdsat|),
+* in mV: dsat_m1n_mv, dsat_m2n_mv, dsat_m1p_mv, dsat_m2p_mv. The mirrors may be extracted
+* netlists, whose devices are renumbered, so each margin is read off a bench replica of one unit
+* (rn1, rn2, rp1, rp2): its gate and drain follow the cell's own nets through unity VCVSs, so it
+* loads nothing and has the unit's VGS and VDS. The replicas' W and L are the cells' matched units
+* (isemo_mirn: nfet_01v8_lvt W 2.5 L 5; isemo_mirp: pfet_01v8 W 4.1 L 2.7): keep them equal.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/isemo.spice
 .param vdd=1.8
@@ -32,14 +36,25 @@ vpo2 po2 0 0.85
 iinp pin 0 20u
 xmp vdd 0 vbp vbn pin po isemo_mirp
 vpo po 0 0.85
+* replicas of one unit of M1 and M2 of each mirror, for the Vdsat margins
+ern1d rn1d 0 xmn.d1 0 1
+ern2d rn2d 0 xmn.x 0 1
+erng  rng  0 xmn.g1 0 1
+xrn1 rn1d rng 0 0 sky130_fd_pr__nfet_01v8_lvt w=2.5 l=5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xrn2 rn2d rng 0 0 sky130_fd_pr__nfet_01v8_lvt w=2.5 l=5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+erp1d rp1d 0 pin 0 1
+erp2d rp2d 0 xmp.x 0 1
+erpg  rpg  0 xmp.g1 0 1
+xrp1 rp1d rpg vdd vdd sky130_fd_pr__pfet_01v8 w=4.1 l=2.7 ad=1.189 as=1.189 pd=8.78 ps=8.78
+xrp2 rp2d rpg vdd vdd sky130_fd_pr__pfet_01v8 w=4.1 l=2.7 ad=1.189 as=1.189 pd=8.78 ps=8.78
 
 .control
 set num_threads=1
 save i(vm1) i(vm2) i(vpo) v(xmn.k) v(xmp.k) v(xmn.t1) v(xmp.g1) v(vdd)
-save @m.xmn.xm1a.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xmn.xm1a.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-save @m.xmn.xm2a.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xmn.xm2a.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-save @m.xmp.xm1a.msky130_fd_pr__pfet_01v8[vds] @m.xmp.xm1a.msky130_fd_pr__pfet_01v8[vdsat]
-save @m.xmp.xm2a.msky130_fd_pr__pfet_01v8[vds] @m.xmp.xm2a.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xrn1.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xrn1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save @m.xrn2.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xrn2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save @m.xrp1.msky130_fd_pr__pfet_01v8[vds] @m.xrp1.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xrp2.msky130_fd_pr__pfet_01v8[vds] @m.xrp2.msky130_fd_pr__pfet_01v8[vdsat]
 foreach iu 2e-6 5e-6 10e-6 20e-6 35e-6 50e-6
   alter iin dc = $iu
   alter iinp dc = $iu
@@ -59,10 +74,10 @@ foreach iu 2e-6 5e-6 10e-6 20e-6 35e-6 50e-6
     let kp = v(xmp.k)
     let t1m = 1000 * (v(vdd) - v(xmn.t1))
     let g1p = v(xmp.g1)
-    let m1n = 1000 * (@m.xmn.xm1a.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xmn.xm1a.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-    let m2n = 1000 * (@m.xmn.xm2a.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xmn.xm2a.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-    let m1p = 1000 * (abs(@m.xmp.xm1a.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xmp.xm1a.msky130_fd_pr__pfet_01v8[vdsat]))
-    let m2p = 1000 * (abs(@m.xmp.xm2a.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xmp.xm2a.msky130_fd_pr__pfet_01v8[vdsat]))
+    let m1n = 1000 * (@m.xrn1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xrn1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+    let m2n = 1000 * (@m.xrn2.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xrn2.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+    let m1p = 1000 * (abs(@m.xrp1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xrp1.msky130_fd_pr__pfet_01v8[vdsat]))
+    let m2p = 1000 * (abs(@m.xrp2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xrp2.msky130_fd_pr__pfet_01v8[vdsat]))
     echo "iin_ua = $iu"
     echo "k_n_v = $&kn"
     echo "k_p_v = $&kp"

@@ -1,4 +1,7 @@
 ISEMO thd: THD of the differential output current, 300 mVpp differential at 1 MHz
+* ==================================================================================================
+* thd.sp: THD of the differential output current, 300 mVpp differential input at 1 MHz
+* ==================================================================================================
 * Normal mode, the same drive and load as benches/gm.sp; each input swings +-75 mV about 0.85 V
 * (150 mV peak differential). The transient runs 2 us to settle and 4 periods after; wrdata
 * writes I(OUTP) and I(OUTN) and the post command (isemo.measure thd --diff) prints thd_db of

@@ -1,4 +1,7 @@
 ISEMO tm: test mode, pad readings against the internal probe
+* ==================================================================================================
+* tm.sp: test-mode pad readings against an internal probe, pad switch drops, Rdc against Rac
+* ==================================================================================================
 * Test mode (TM high, RST_N high), both pads forced at 0.85 V. Side A is read with ITB = 0: PADN
 * gives NMOS_A out1 (a sink), PADP the NMOS_A out2 -> PMOS_A chain (a source). Side B is read
 * with ITA = 0: PADP gives NMOS_B out1 (a sink), PADN the NMOS_B out2 -> PMOS_B chain (a source).
@@ -15,7 +18,13 @@ ISEMO tm: test mode, pad readings against the internal probe
 * rout_dc_mohm is each chord's Rdc. A chord over the whole window (0.5/1.2 V at ss_hot read -27%
 * against the .ac value at 0.85 V) measures the curvature of I(V), not the tester's error, so
 * each chord is compared at its own midpoint. reltol 1e-6 and a small abstol: a 0.1 V chord of a
-* 100 MOhm output moves 1 nA in 20 uA.
+* 100 MOhm output moves 1 nA in 20 uA. Rdc is the slope of a line fitted to a DC sweep of the
+* pad over the chord in 10 mV steps (11 points), each point solved from its neighbour. At 0 C
+* the whole cell's operating point does not always converge by Newton and ngspice then falls
+* back to a transient operating point, whose residue (about 2 nA at VSP and 17 nA at VTMI, pins
+* that draw nothing) swamped the chord's 0.2 nA (5 MOhm read for 490 MOhm at ss_cold). Points
+* with more than 10 pA at VSP or VTMI are left out of the fit (chord_points_used); fewer than
+* five left fail the row.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/isemo.spice
 .include isemo_load.spice
@@ -106,13 +115,21 @@ foreach pad vpadp vpadn
     ac lin 1 10 10
     let rac = 1 / abs(real(i($pad)))
     set rac = $&rac
-    alter $pad dc = $vlo
-    op
-    let ilo = i($pad)
-    set ilo = $&ilo
-    alter $pad dc = $vhi
-    op
-    let rdc = ($vhi - $vlo) / abs(i($pad) - $ilo)
+    dc $pad $vlo $vhi 0.01
+    let kk = vector(length(i($pad)))
+    let vv = $vlo + 0.01 * kk
+    let ii = i($pad)
+    let ok = (abs(i(vsp)) lt 1e-11) * (abs(i(vtmi)) lt 1e-11)
+    let nok = mean(ok) * length(ok)
+    if nok < 5
+      echo "tm: only $&nok of the chord's points converged" 
+      echo "rout_dev_pct = 1e6"
+    end
+    let mv = mean(ok * vv) / mean(ok)
+    let mi = mean(ok * ii) / mean(ok)
+    let slope = mean(ok * (vv - mv) * (ii - mi)) / mean(ok * (vv - mv) * (vv - mv))
+    let rdc = 1 / abs(slope)
+    echo "chord_points_used = $&nok"
     let dev = 100 * (rdc - $rac) / $rac
     echo "rout_dev_pct = $&dev"
     let rdcm = rdc / 1e6

@@ -1,4 +1,6 @@
-* isemo: the whole ISEMO transconductor, 100 uS, for the gm-C anti-aliasing filter (top level).
+* ==================================================================================================
+* isemo.spice: top level of ISEMO, the 100 uS transconductor of the gm-C anti-aliasing filter
+* ==================================================================================================
 * Included by the benches; its leaf cells are listed in signoff/isemo.toml.
 *
 * Signal path: INP/INN -> isemo_vi (followers, degenerated PMOS pair) -> DA, DB sourced into the
@@ -31,12 +33,15 @@ xmp_b VDD VSS VBP VBN PB_IN ON isemo_mirp
 xctl  VDD VSS TM RST_N TEST TEST_B NORM NORM_B isemo_tmctl
 
 * Series switches in the signal path, on in normal mode.
-* SA, SB carry the pair's 5-35 uA at about 0.3 V with VGS about 1.4 V: W/L = 1/0.5 drops < 60 mV,
-* which only moves the pair's drain; small, so D1 keeps its 0.1-0.2 pF budget (DR-4).
+* SA, SB: small, so D1 keeps its 0.1-0.2 pF budget (DR-4). In series with the pair's drain current
+* source, the drop only moves the pair's drain: 55 mV at rest, 83 mV at the 300 mVpp input's peak
+* at tt, 95 and 150 mV on ss_hot (.dc of the input, whole cell in its load, schematic, by hand).
 xsa DA NA_IN NORM NORM_B VDD VSS isemo_tg wn=1 nl=0.5 wp=1 pl=0.5
 xsb DB NB_IN NORM NORM_B VDD VSS isemo_tg wn=1 nl=0.5 wp=1 pl=0.5
-* SOP, SON: current-sized (DR-2): lvt 30/0.5 drops 17 mV at 50 uA at 0.85 V on ss_cold
-* (25.7 mV at 20/0.5, benches/tgtest.sp); off < 0.03 nS at ff_hot.
+* SOP, SON: current-sized (DR-2): the lvt nfet's width sets the drop, 15.0-16.6 mV at 50 uA on
+* ss_cold (tm bench, drop_pn_mv and drop_pp_mv of PN and PP, the same size at the same 0.85 V;
+* switches on the schematic); its length the off leakage, below 0.01 nS at every corner (the
+* switch alone, schematic, by hand).
 xsop OP OUTP NORM NORM_B VDD VSS isemo_tg wn=30 nl=0.5 wp=4 pl=0.5
 xson ON OUTN NORM NORM_B VDD VSS isemo_tg wn=30 nl=0.5 wp=4 pl=0.5
 

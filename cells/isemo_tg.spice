@@ -1,9 +1,12 @@
-* isemo_tg: CMOS transmission gate between A and B, on while EN is high (EN_B low).
+* ==================================================================================================
+* isemo_tg.spice: CMOS transmission gate between A and B, on while EN is high (EN_B low)
+* ==================================================================================================
 * One cell serves all ten switches of ISEMO; the top sets the sizes per switch:
 *  - leakage-sized (SA, SB, TA, TB, DA, DB): small, long devices, off leakage first;
 *  - current-sized (SOP, SON, PP, PN): the nfet_01v8_lvt carries the 2-50 uA signal current at
 *    0.85 V, where the pfet is nearly off (VSG 0.86 V < |VT|), so the nfet's width sets the drop
-*    (<= 20 mV at 50 uA on ss_cold, DR-2) and its length the off leakage (< 1 nS at ff_hot).
+*    and its length the off leakage (DR-2: <= 20 mV at 50 uA on ss_cold, < 1 nS off at ff_hot;
+*    the figures met stand beside SOP, SON in isemo.spice).
 * Parameters: wn, nl (nfet_01v8_lvt, nl >= 0.35 um), wp, pl (pfet_01v8). Junction areas follow
 * the widths (0.29 um diffusion extension on each side).
 .subckt isemo_tg A B EN EN_B VDD VSS wn=1 nl=0.5 wp=1 pl=0.5

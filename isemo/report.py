@@ -1,10 +1,15 @@
 """The results table of README.md, from a sign-off run's spec/values.csv and the limits file.
 
-    python3 -m isemo.report build/signoff/isemo/spec/values.csv signoff/isemo.limits.toml [--readme README.md]
+    python3 -m isemo.report build/signoff/isemo/spec/values.csv signoff/isemo.limits.toml \
+        [--config signoff/isemo.toml] [--readme README.md]
 
 For each row of the limits file it gives the worst value at each corner (the value with the
 least margin to the row's limits), whether it is met, and where it came from (schematic or
-extracted, as values.csv says). With --readme it rewrites the part of README.md between the
+extracted, as values.csv says). signoff's values.csv calls a run "schematic" as long as one
+block in it is; with --config, the netlist column says instead which cells that row's bench
+simulated from their layouts (the configuration's [[cell]] entries with a layout key): every
+deck and every command bench that lists one of them in `cell`; a command bench that lists none
+(the logic bench, the flow) simulates no transistors of the cell. With --readme it rewrites the part of README.md between the
 markers `<!-- results begin -->` and `<!-- results end -->`; otherwise it prints the table.
 A missing or garbled file is an error (exit status 2), never an empty table.
 """
@@ -68,13 +73,37 @@ def rows_of(limits_path):
     return [spec for spec in limits.get("spec", [])], [corner["name"] for corner in limits.get("corner", [])]
 
 
-def table(values_path, limits_path, run_name):
+def sources_of(config_path):
+    """Bench name -> the netlist its rows come from, by the configuration: 'NAMES extracted, rest
+    schematic', 'schematic', or 'no transistors' for a command bench that lists no cell."""
+    try:
+        config = tomllib.loads(Path(config_path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ReportError(f"{config_path}: {error}") from None
+    drawn = [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
+    benches = config.get("bench", [])
+    if not benches:
+        raise ReportError(f"{config_path}: no [[bench]] entries")
+    sources = {}
+    for bench in benches:
+        listed = bench.get("cell", [])
+        listed = [listed] if isinstance(listed, str) else listed
+        if "deck" in bench or listed:
+            used = drawn if "deck" in bench else [c for c in drawn if c in listed]
+            sources[bench["name"]] = f"{', '.join(used)} extracted, rest schematic" if used else "schematic"
+        else:
+            sources[bench["name"]] = "no transistors"
+    return sources
+
+
+def table(values_path, limits_path, run_name, config_path=None):
     values = read_values(values_path)
     specs, corners = rows_of(limits_path)
+    sources = sources_of(config_path) if config_path else None
     lines = [f"Figures from {run_name}; each cell is the worst value at that corner (schematic unless "
              "marked extracted); - means the row is not judged there or was not measured.", "",
-             "| row | limit | " + " | ".join(corners) + " | status |",
-             "|---|---|" + "---|" * len(corners) + "---|"]
+             "| row | limit | " + " | ".join(corners) + " | status |" + (" netlist |" if sources else ""),
+             "|---|---|" + "---|" * len(corners) + "---|" + ("---|" if sources else "")]
     for spec in specs:
         low, high = spec.get("min"), spec.get("max")
         limit = " to ".join(str(x) for x in (low, high) if x is not None) if low is not None and high is not None else (
@@ -90,7 +119,13 @@ def table(values_path, limits_path, run_name):
             met = met and margin(value, low, high) >= 0
             cells.append(f"{value:.4g}" + (" (extracted)" if "layout" in netlist or "extracted" in netlist else ""))
         status = ("stretch, " if spec.get("stretch") else "") + ("not measured" if not found else "met" if met else "missed")
-        lines.append(f"| {spec['name']} ({spec.get('unit', '')}) | {limit} | " + " | ".join(cells) + f" | {status} |")
+        line = f"| {spec['name']} ({spec.get('unit', '')}) | {limit} | " + " | ".join(cells) + f" | {status} |"
+        if sources:
+            bench = spec.get("figure", "").split(".")[0]
+            if bench not in sources:
+                raise ReportError(f"row {spec['name']}: its bench {bench!r} is not in {config_path}")
+            line += f" {sources[bench]} |"
+        lines.append(line)
     return "\n".join(lines)
 
 
@@ -99,10 +134,11 @@ def main(argv=None):
     parser.add_argument("values")
     parser.add_argument("limits")
     parser.add_argument("--readme")
+    parser.add_argument("--config")
     parser.add_argument("--run", default="`signoff run signoff/isemo.toml`")
     args = parser.parse_args(argv)
     try:
-        text = table(args.values, args.limits, args.run)
+        text = table(args.values, args.limits, args.run, args.config)
         if args.readme:
             readme = Path(args.readme).read_text()
             if BEGIN not in readme or END not in readme:

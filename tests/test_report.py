@@ -48,3 +48,28 @@ def test_missing_and_garbled_files(tmp_path):
     other.write_text("a,b\n1,2\n")
     with pytest.raises(ReportError, match="not a spec/values.csv"):
         report.read_values(other)
+
+
+def test_netlist_column_from_config(tmp_path):
+    limits = tmp_path / "l.toml"
+    limits.write_text('[[corner]]\nname = "tt"\n'
+                      '[[spec]]\nname = "rout"\nfigure = "rout.r"\nmin = 20\n'
+                      '[[spec]]\nname = "logic"\nfigure = "logic.failures"\nmax = 0\n'
+                      '[[spec]]\nname = "bias"\nfigure = "bias.i"\nmin = 1\n')
+    config = tmp_path / "c.toml"
+    config.write_text('[[cell]]\nname = "mirn"\nlayout = "a.gds"\n[[cell]]\nname = "vi"\nlayout = ""\n'
+                      '[[bench]]\nname = "rout"\ndeck = "r.sp"\n'
+                      '[[bench]]\nname = "logic"\ncommand = "x"\n'
+                      '[[bench]]\nname = "bias"\ncommand = "y"\ncell = ["vi"]\n')
+    values = tmp_path / "v.csv"
+    values.write_text("row,where,value,unit,netlist\nrout,tt,300,MOhm,schematic\nlogic,tt,0,,schematic\n"
+                      "bias,tt,2,uA,schematic\n")
+    lines = report.table(values, limits, "a test", config).splitlines()
+    assert [l for l in lines if l.startswith("| rout")][0].endswith("| mirn extracted, rest schematic |")
+    assert [l for l in lines if l.startswith("| logic")][0].endswith("| no transistors |")
+    assert [l for l in lines if l.startswith("| bias")][0].endswith("| schematic |")
+    config.write_text('[[bench]]\nname = "other"\ndeck = "o.sp"\n')
+    with pytest.raises(ReportError, match="not in"):
+        report.table(values, limits, "a test", config)
+    with pytest.raises(ReportError, match="c2.toml"):
+        report.table(values, limits, "a test", tmp_path / "c2.toml")

@@ -97,7 +97,9 @@ other than tt come from `signoff sim signoff/isemo.toml terr --corner C`.
 - Icarus Verilog (iverilog, vvp) for the test-mode logic's benches, and OpenROAD-flow-scripts
   under `FLOW_HOME` (with OpenROAD and Yosys) for its flow on sky130hd.
 - Python 3 with numpy, scipy, pytest and matplotlib (`make setup`), for the measurement code,
-  the model and their tests.
+  the model and their tests; KLayout's Python module (klayout.db, in the machine's
+  `$PYTHON_EXE`, or `pip install klayout`) for the layout scripts. signoff runs KLayout, Magic
+  and netgen itself for DRC, LVS and extraction.
 
 ## Commands
 
@@ -110,7 +112,12 @@ On a fresh machine, from the project's root:
 `.ci/run` installs what the project uses and runs `make test`.
 
 While designing, one bench at one corner: `signoff sim signoff/isemo.toml BENCH --corner tt`
-(BENCH: gm thd noise idd rout terr tm stab startup psr devchar).
+(BENCH: gm thd noise idd rout terr tm stab startup psr devchar; add `--schematic` to simulate
+the mirrors from their SPICE instead of their layouts). `make layout` draws both mirrors into
+build/gds/ (needed before any run that simulates them extracted); `make crossings` runs the six
+crossings of signoff/isemo_crossings.toml on their own. The README's results table is written by
+`python3 -m isemo.report build/signoff/isemo/spec/values.csv signoff/isemo.limits.toml --config
+signoff/isemo.toml --readme README.md` after a whole run.
 
 ## Layout of the project
 
@@ -127,10 +134,18 @@ While designing, one bench at one corner: `signoff sim signoff/isemo.toml BENCH 
   table below, from a sign-off run's values.csv); their tests in tests/, inputs in tests/cases/.
 - rtl/: the test-mode control in SystemVerilog, its self-checking bench and reset test (Icarus);
   flow/: the stock OpenROAD flow (sky130hd) on it, timed at the slow and fast corners.
-- signoff/: isemo.toml (kind models: every row on the schematic), the locked
-  isemo.limits.toml, and pending.
+- layout/: klayout.db scripts that draw the two mirrors, isemo_mirn.py and isemo_mirp.py
+  (common-centroid arrays of the matched units with dummies, the rest in rows beside them,
+  taps, every port labelled), on a small shared module of MOS units, taps, resistors and via
+  stacks (units.py) that reads every size and net from the cell's SPICE; plot.py draws the PNGs
+  in docs/plots/. The GDS goes to build/gds/ and is never committed.
+- signoff/: isemo.toml (kind models: every locked row, the two drawn mirrors simulated from
+  their extracted netlists, the other blocks from their SPICE), the locked isemo.limits.toml,
+  isemo_crossings.toml (the six crossings of the ranges, same rows, mirrors extracted),
+  isemo_mirn.toml and isemo_mirp.toml (kind analog: DRC, LVS, extraction and one block row each,
+  and the layout's planted fault), and pending.
 - docs/: review.md (the design-review table), failures.md (each design failure, cause and fix),
-  devchar.md.
+  crossings.md (the crossings' figures), devchar.md, plots/ (the layouts' PNGs).
 
 ## What is not built yet
 

@@ -67,6 +67,26 @@ missed). Figures are schematic unless marked; each names the run that made it.
   against -44.31; noise 233.5 -> 213.3 uV at tt. The mirrors' own lag (plan: <= 8 deg each on
   ss_hot) is the open cause, for this row and the stability row alike.
 
+- **THD at 0 C: -43.7 dBc at the ss_cold_lp crossing, -44.15 at ss_cold (limit -44).** The
+  pair's HD3 is its log law divided down by (1 + T); the constant-gm bias holds T = gm1 R_deg/2 at
+  1.80-1.87, but at 0 C the input is larger against n UT (gm/Id 18.5-18.6 against 17.2 at tt). A
+  weak-inversion pair model with each corner's gm/Id, T and amplitude gives -46.8 (tt), -44.8
+  (ss_cold), -44.7 (ss_cold_lp) dBc against the whole cell's -47.1, -44.15, -43.7. Not the tail
+  (an ideal tail: -43.65) nor R_deg (ideal: -43.73); the mirrors add about 0.3 dB. Attempts
+  (whole cell, ss_cold_lp, schematic, by hand): tail current x1.1 / x1.2: -45.0 / -46.0 dBc;
+  25 uA a side: -48.9 dBc but noise at tt 216.8 uV; a tail fed back from the sources' common mode
+  (10.6 to 40 uA): -45.6 to -47.8 dBc, too much current; a pfet across R_deg (meant to expand):
+  compressive in this kit, -41.9 / -40.4 dBc; a narrower pair: tail VSD 0.25 / 0.21 V. Fix: an
+  undegenerated copy of the pair (pfet 8/0.5, its tail six VBP units in series, 0.77 uA at tt),
+  drains crossed into DA/DB, whose cubic term cancels the degenerated pair's; R_deg l 10.77 ->
+  9.61 um, C_lead 18 x 18 um, followers W 137 at about 22 uA. THD -52.2 (tt), -46.7 (ss_cold),
+  -46.5 dBc (ss_cold_lp), -49.8 to -59.3 at the other corners and crossings
+  (`signoff sim signoff/isemo.toml thd --corner C --schematic` and isemo_crossings.toml). A
+  1.0 uA copy tail reached -47.8 dBc at ss_cold_lp, but the model's quasi-static THD then sat
+  1.94 dB under the transistors' (model_thd row: +-2 dB): a quadrature part of HD3 from C_lead's
+  lead at 3 MHz that a static copy cannot cancel; at 0.77 uA the gap is -0.93 dB. Noise at tt
+  213.3 -> 210.6 uV, idd 0.432 -> 0.445 mA (schematic).
+
 ## NMOS mirror (isemo_mirn)
 - **D1-G1 loop rang at 100 MHz** (first build: |I(OUT1)/I(IN)| peaking 21, 80-90% overshoot,
   blk_isemo_mirn.sp at tt): the shifter's two poles (t1 and the 0.8 pF of mirror gates) sat below
@@ -119,6 +139,24 @@ missed). Figures are schematic unless marked; each names the run that made it.
   and the D1-G1 loop's damping fell. The stability row was already missed; the mismatch row
   is met only with the larger units, so L 5 is kept and the row stays pending.
 
+- **D1 leaves saturation at sf and rises too far at fs and ss_hot** (crossing sf: excess phase
+  20.4 deg schematic, 22.5 deg extracted, OUT2 +1.74% at 2 uA; tm_rout at 0.5/0.6 V -19.5% on
+  ss_hot). Cause: D1 = VGS1 + VGS(lvt down-follower) - VSG(pfet up-follower): the n threshold
+  enters twice, the p threshold once with the other sign, and the up-follower's VSG drifts
+  -1.7 mV/K against -0.5 mV/K of the down-follower. D1 at 20 uA (op by hand): tt 0.332, sf 0.216,
+  fs 0.460, ss_hot 0.429, ss_cold 0.333, ff_hot 0.369 V; the window is about [Vdsat1 + 50 mV,
+  0.40 V]. Not mended; attempts: (1) pfet current sources matched to the up-followers, set from
+  a local VGS/R reference: their current spans 0.09-5 uA a unit over the corners (exponential in
+  the skew), D1 0.18-0.35 V, terr at 2 uA up to 15%; (2) loop gain instead of headroom, M5B, M5C
+  and the tracking pfets at L 3: OUT1's Rout at 0.5 V on ss_hot 117 -> 347 MOhm, but excess phase
+  7.8 -> 11.2 deg at tt and 13.9 deg at ss_hot (bb is in the signal path); (3) up-follower width
+  1.0 or 2.5: skew and temperature drift trade against each other (W 1.0: D1 0.410 V on ss_hot
+  but 29-31 mV of margin at 50 uA on tt and ff_hot and -62 mV at sf). A skew-free shift needs an
+  up and a down element of one kind (a pfet down-follower needs VSG ~0.64 V, deep subthreshold,
+  ~300 um wide; the layout units draw no lvt pfet); a resistor knob needs 0.1-0.25 V more at t1,
+  which already sits 0.09 V below VDD at 50 uA (DR-5). Next: an n-referenced shift with headroom
+  freed by lower-VGS or degenerated mirror units, or a replica servo.
+
 ## PMOS mirror (isemo_mirp)
 - **Two lvt followers as the shifter** (first cut): 1.03-1.04 V of shift at every current (the
   body effect of both cancels the tracking), VSD1 0.086 V at 2 uA, terr 7.9% at 2 uA on tt.
@@ -148,6 +186,59 @@ missed). Figures are schematic unless marked; each names the run that made it.
   ff_hot`), terr_mc_p 2.5% at ff_hot; whole-cell test-mode step 10-21% (stab bench with a
   0.25 ns step), still over the 10% limit: the loop's pole at G1 against M1's fT is the cause.
 
+- **PMOS mismatch margin 0.06 points (terr_mc_p 2.94% at ss_cold, 2.78% at tt).** M1 and M2 were
+  one W 16.4 device each. Fix: four W 4.1 L 2.7 units each, equal to M5A and M5K, drawn as a
+  common-centroid array (layout/isemo_mirp.py): terr_mc_p 2.29% at tt (50 seeded samples,
+  `signoff sim signoff/isemo.toml terr --corner tt`, schematic); terr -0.080 to +0.137%.
+
+- **X too far below VDD at 1.71 V; D1 moved with the p-n skew and VDD** (crossings: Rout 9.46
+  MOhm at 1.2 V on ff_hot_lv, terr 0.82% at 2 uA on fs; tm_rout at 1.1/1.2 V -15.6% ss_cold,
+  -18.5% ss_hot). Cause: VSD1 = VSG1 - VGS(A) - R1 (I0 + 0.328 I(IN)) with I0 = 14 VGS(lvt)/R2:
+  M1's p threshold enters once, the lvt thresholds 1.44 times with the other sign; A's source
+  follows VDD (body effect, +25 mV of VGS(A) from 1.71 to 1.89 V) and the L 0.5 pfet copy of I0
+  grows with VDD. VSD1 at 20 uA ranged 0.345 (fs) to 0.567 V (sf) (op by hand, mirror alone).
+  Fix: I0 = 14 (VSG(xrps) - VGS(xrf))/R2, a pfet in weak inversion against an lvt follower, so
+  both thresholds enter; R2 25 units; R1, R1x, R2 units l 8.5 (more tracking); xrpd, xrpc at L 2.
+  X now sits 0.36-0.46 V below VDD at 20 uA over the four corners and six crossings. Rout at
+  ff_hot_lv 48.8 MOhm, terr at fs 0.171%, tm_rout at 1.1/1.2 V -4.3% ss_cold and -13.5% ss_hot
+  (still missed there) (`signoff sim ... --schematic`). Cost: block phase at 10 MHz 7.37 -> 8.49
+  deg, positive-feedback gain R1 0.328 gm1 at 50 uA 0.56 tt, 0.62 ss_cold (plan: <= 0.5).
+- **M5C carried 9-15% more than M5B at 2 uA** (U units at L 1: DIBL in weak inversion, M5C's
+  drain at K ~1 V, M5B's at ~0.4 V), which moved X off D1 by 4-10 mV where M1 has the least
+  margin. Fix: every U unit (M5B, M5C, tracking, detector) at L 2: terr_mc_p 1.81-2.13% over the
+  four corners (50 samples, schematic). M5D/M5E against M3 still leave a and e 25-49 mV off D1
+  at 2 uA; M3, M5D, M5E at L 0.3 read tm_rout -10.7% at ss_hot but cost 1.2 deg of excess phase
+  (attempt, not taken).
+- **The longer R1 took about 1 deg of the D1-G1 loop's margin.** Fix: C1 25 x 25, C_K 19.5: PMOS
+  D1-G1 phase margin 33.0 -> 35.5 deg (tt), K 83.2 -> 83.9 deg (stab bench, stab_loops).
+- **Attempts on the PMOS window (tm_rout at ss_hot, 1.1/1.2 V).** (1) Full cancellation (R1/R2
+  ratio 1): spread of VSD1 over six corners 222 -> 50 mV, but its level fell to 0.17-0.22 V and
+  terr at 2 uA read 84-191%; (2) R2 26-27 units with 28 tracking units: X 0.37-0.41 V below VDD,
+  but terr at 2 uA 0.99% on ff_hot and tm_rout -13.9% on ss_hot; (3) R2 23-24 units: terr at 2 uA
+  on ff_hot 0.38-0.55%. The window is narrow by nature: VSD1 >= Vdsat1 + ~60 mV at 2 uA for
+  terr, and X <= ~0.37 V below VDD at 20 uA and 1.71 V for a flat Rout to 1.2 V, while VSG1 rises
+  0.24-0.27 V from 2 to 20 uA.
+
+## Top level and switches (isemo.spice, isemo_tg, isemo_tmctl)
+- **SOP/SON first sized 20/0.5.** At 50 uA on ss_cold the switch dropped 22.0 mV, over DR-2's
+  20 mV (the switch alone, sink direction, schematic, scratch deck). Fix: 30/0.5: 15.0 mV (PN)
+  and 16.6 mV (PP) at 50 uA on ss_cold (tm bench, drop_pn_mv / drop_pp_mv), 19.0 mV on ss_hot
+  (the switch alone, source direction); off conductance under 0.01 nS at every corner (the
+  reading is ngspice's gmin floor).
+- **SA/SB drop stated as under 60 mV.** That held only at rest at tt: the 1/0.5 switch drops 55 mV
+  at rest and 83 mV at the 300 mVpp input's peak at tt, 95 and 150 mV on ss_hot, where IN sits at
+  0.48 V (DC sweep of the input, whole cell in its load, schematic, by hand). It is in series with
+  the pair's drain, a current source, so it moves only that drain. Fix: the comment states the
+  measured drops. Not run: the pair's headroom on ss_hot with those 150 mV at its drain.
+- **TM pull-down stated as 1-2 uA.** The 0.42/8 nfet draws 7.0 uA at tt, 4.4-7.6 uA over the four
+  corners, with TM driven high (isemo_tmctl alone, .op by hand, schematic); in test mode only.
+  Fix: the comment states it.
+- **Bias start-up figures restated** (blk_isemo_bias.sp and copies at the other corners,
+  schematic): start-up pull-up 0.50-0.91 uA, 11-14% of the core current (the comment said
+  12-14%); the least current back into VBN below the running point 0.63 uA at ss_hot, 0.66 uA at
+  ss_cold, 0.74 uA at tt (the comment said > 0.7 uA); ST 11.4-19.5 mV when running; 7.6-12.2 uA
+  back into VBN at VBN = 0, 3.4-5.9 uA of it from MS1 (the comment said 8-12 uA from MS1).
+
 ## Benches and measurement
 - **.noise stops short of 30 MHz.** A dec 20 sweep from 1 kHz ends on its last grid point,
   28.2 MHz, and the integrated total stops there. Fix: benches/noise.sp adds the stretch to
@@ -164,3 +255,21 @@ missed). Figures are schematic unless marked; each names the run that made it.
 - **Overshoot read with too long a time step.** With a 2 ns maximum step the stab bench read the
   mirror loops' ringing (near 150 MHz) up to 9 points high. Fix: 0.25 ns, each run ending 2.5 us
   after its step.
+- **Start-up read as 30 us at the ss_cold_hv crossing.** Trapezoidal integration left the supply
+  current alternating between two values on successive samples after the ramp's end, so it
+  never settled within 2%. Fix: gear integration in benches/startup.sp: the current is flat
+  (384.5 uA there) and the worst settling over the four corners and six crossings is 3.30 us
+  (ss_cold, schematic).
+- **Rout chords of the test mode read 5 MOhm for 490 at ss_cold (extracted mirrors).** Each
+  chord's two pad currents came from fresh operating points; at 0 C the whole cell's operating
+  point often fails Newton, gmin and source stepping, and ngspice falls back to a transient
+  operating point whose residue (about 2 nA at VSP and 17 nA at VTMI, pins that draw nothing)
+  is 100 times the chord's 0.2 nA. A DC sweep with each point solved from its neighbour fails
+  too, now and then, under signoff's settings. Fix: benches/tm.sp fits a line to an 11-point
+  sweep of each chord and leaves out each point with more than 10 pA at VSP or VTMI
+  (chord_points_used is printed; fewer than five fail the row).
+- **Run 2 of the stab bench judged against its own settled change.** The load reference step
+  moves the output's settled current by only 1-3 nA, while the output capacitance's displacement
+  current during the 5 ns edge is about 0.4 uA, so the figure reads 21,000-31,000% (tt, ss_cold)
+  and keeps the stability row missed for a reason other than the mirrors' damping. Kept as it is
+  (the row's figure); the stability row stays on signoff/pending.

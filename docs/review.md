@@ -2,8 +2,8 @@
 
 The findings DR-1 to DR-8 of the plan's review (one round, before any circuit), and the cases
 of a second review of the plan (C2-n), each with the bench or test that covers it in this
-project, the figure it measured, and its status. Every figure is from the schematic (no layout
-is drawn yet) and names its run: **full run** is the last whole `signoff run
+project, the figure it measured, and its status. The figures of the first two tables are from
+the schematic, before the mirrors were drawn, and each names its run: **full run** is the last whole `signoff run
 signoff/isemo.toml` over the four corners of signoff/isemo.limits.toml (tt; ss_cold ss/1.71 V/
 0 C/res,cap high; ss_hot ss/1.71 V/85 C/high; ff_hot ff/1.89 V/85 C/low), with the cells as
 committed beside this table; **sim C** is `signoff sim signoff/isemo.toml BENCH --corner C` with
@@ -26,3 +26,25 @@ the same cells.
 |---|---|---|---|---|
 | C2-1 | Test mode with ITB = 0: the idle side's mirrors do not turn off, and their current corrupts the 2 uA reading at the pad | tm bench (2, 20, 50 uA, every corner; the probe is the read side's chain alone, under the same 100 MOhm tester termination as the pad) and each mirror's idle leak with IN = 0 (docs/failures.md) | The case held, with another cause than the K start-up: the PMOS mirror's fixed shift never collapsed (idle leak 123 nA tt, 587 nA ff_hot: tm_terr -6.3 to -49 points) and the NMOS mirror's fixed shift kept G1 at 0.37 V (62-88 nA). Fixed at the cause: the NMOS shift tracks the input with a ~30 nA floor, the PMOS mirror's idle gate opens its fixed sinks (docs/failures.md). Now tm_terr -0.111 pts worst (ff_hot), -0.060 tt (full run). No side select was needed | fixed |
 
+## Cases of the review of the landed cell (C3-n)
+
+A review of the cell as first signed on the schematic (reading the cells, benches and
+measurement code, and simulating the benches beyond CI) found C3-1 to C3-10. Figures name their
+run: **sim C** is `signoff sim signoff/isemo.toml BENCH --corner C` (or
+`signoff/isemo_crossings.toml` for a crossing), with the two drawn mirrors extracted unless
+marked schematic (`--schematic`); **by hand** is a scratch ngspice deck on signoff's corner
+header. **CI run** is the whole `signoff run` of each configuration in the clean-clone CI run
+that these files went into.
+
+| id | case | severity | fix, or the reason for none | covered by | measured figure | status |
+|---|---|---|---|---|---|---|
+| C3-1 | sf: excess phase 20.6 deg, NMOS OUT2 +1.57% at 2 uA: the NMOS shift lets D1 fall out of saturation when the n and p thresholds move apart | high (a process crossing misses two rows) | not mended: D1 = VGS1 + VGS(lvt down) - VSG(pfet up) counts the n threshold twice and the p once; three attempts (matched pfet sources, loop gain by L 3 on bb, up-follower density) each broke another row (docs/failures.md, NMOS mirror) | rows excess_phase and terr of signoff/isemo_crossings.toml at sf; terr.sp prints dsat_m1n_mv | excess phase 22.5 deg (sim sf, extracted), 20.4 (schematic); terr +1.74% at 2 uA (schematic) | open, on signoff/pending |
+| C3-2 | ff, 1.71 V, 85 C: Rout 5.0 MOhm at 1.2 V; the PMOS X 0.50 V below VDD | high | the PMOS shift's fixed part from a VSG(p) - VGS(lvt) reference, longer R1/R2 units, U units at L 2 (docs/failures.md, PMOS mirror) | row rout of signoff/isemo_crossings.toml at ff_hot_lv | 48.8 MOhm (sim ff_hot_lv, schematic); X 0.36-0.46 V below VDD at 20 uA over ten corners (by hand) | fixed |
+| C3-3 | ss, 1.71 V, 0 C, passives low: THD -43.7 dBc, nearly all HD3 | high | an undegenerated copy of the pair (0.77 uA tail) crossed into DA/DB cancels the cubic term; R_deg, C_lead and followers retuned (docs/failures.md, V-I) | row thd at every corner and crossing | -46.5 dBc at ss_cold_lp, -46.7 at ss_cold, -52.2 at tt (schematic) | fixed |
+| C3-4 | the stability figure hides its cause (C_lead's lead in normal mode; a mirror loop in test mode) | medium | run 1 kept as it is; run 2 judged against its own settled change; benches/stab_loops.py prints each IAFCM loop's phase margin, broken by a Tian probe that keeps the DC point (normal and test mode) | stab bench, every corner | PMOS D1-G1 35.5 deg tt (34.2 ss_cold), NMOS D1-G1 56.3, NMOS K 43.4, PMOS K 83.9 deg (schematic, sim tt); run 2 reads 10^4 % (settled change 1-3 nA) | covered; the stability row stays open |
+| C3-5 | Gm is not flat: the 10 MHz phase is met by C_lead's magnitude peak | medium | not done: the mirrors' own lag was not cut in this round; the gm bench prints the flatness | gm bench (gm_ratio_10m/20m/30m, gm_peak_us, gm_peak_mhz), every corner | 1.076 / 1.326 / 1.581 at 10/20/30 MHz, peak 190 uS at 52 MHz (sim tt, extracted) | open (review:C3-5 on signoff/pending) |
+| C3-6 | the noise figure is referred by a gain that peaks | medium | the noise bench also prints the figure referred by the 1 MHz Gm and the split by block (isemo.measure noise-split) | noise bench at tt | 213.3 uV (row), 273.0 uV by the 1 MHz Gm; NMOS mirrors 63.6% of the MOS noise power, their M1 36.6% (schematic, before the V-I's HD3 copy; the row now reads 210.8 uV) | covered; the noise row stays open |
+| C3-7 | tm_rout read one chord around its own .ac point | high | chords 0.5/0.6, 0.8/0.9, 1.1/1.2 V on both pads, each against the .ac value at its midpoint; each chord a line fitted to an 11-point DC sweep, points whose operating point did not converge left out (docs/failures.md, Benches) | row tm_rout, every corner | ss_hot -19.5% (0.5/0.6) and -13.5% (1.1/1.2), schematic; the PMOS mend took ss_cold from -15.6% to -4.3% | open at ss_hot (signoff/pending) |
+| C3-8 | tm_terr read side A only | medium | side B read too (ITB driven, ITA = 0): both pads at 2, 20, 50 uA, 12 values | row tm_terr, every corner | -0.112 points worst (ff_hot, schematic) | fixed |
+| C3-9 | absolute kit paths, a citation of a file not in the tree, no banners, design history in the cells | low | decks and the top level find the kit under $PDK_ROOT; the citation replaced by the tm bench's drop figures; ruled banners on every cell and deck; history moved to docs/failures.md | reading the files; each edited deck run at tt (gm, idd, psr, thd, tm) with unchanged netlists | gm, idd and psr decks gave byte-identical run.sp before and after the comment edits | fixed |
+| C3-10 | ss, 1.89 V, 0 C: start-up read 30 us from trapezoidal ringing of the supply current | medium | gear integration in benches/startup.sp | row startup at every corner and crossing | 3.74 us worst (ss_cold), 2.16 us at ss_cold_hv (schematic) | fixed |
