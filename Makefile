@@ -28,9 +28,15 @@ layout:
 	$(LAYOUT_PYTHON) layout/isemo_mirn.py
 	$(LAYOUT_PYTHON) layout/isemo_mirp.py
 
+# Every configuration at once, each with its own -j: the whole-cell configuration's last
+# minutes hold a single long bench (tm at ss_cold), which leaves the other cores to the crossings
+# and the drawn mirrors. Each run's output is printed whole, in order, after all have ended.
 signoff: layout
-	@status=0; for c in $(SIGNOFF_CONFIGS); do echo "== signoff run $$c"; \
-	  signoff run $$c -j $(JOBS) || status=1; done; exit $$status
+	@mkdir -p build/logs; for c in $(SIGNOFF_CONFIGS); do n=$$(basename $$c .toml); \
+	  ( signoff run $$c -j $(JOBS) > build/logs/$$n.log 2>&1; echo $$? > build/logs/$$n.rc ) & \
+	  done; wait; status=0; for c in $(SIGNOFF_CONFIGS); do n=$$(basename $$c .toml); \
+	  echo "== signoff run $$c"; cat build/logs/$$n.log; \
+	  [ "$$(cat build/logs/$$n.rc 2>/dev/null)" = 0 ] || status=1; done; exit $$status
 
 pending:
 	@echo "== signoff/pending: every row not yet met and every part not yet built"; cat signoff/pending

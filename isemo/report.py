@@ -100,8 +100,10 @@ def table(values_path, limits_path, run_name, config_path=None):
     values = read_values(values_path)
     specs, corners = rows_of(limits_path)
     sources = sources_of(config_path) if config_path else None
-    lines = [f"Figures from {run_name}; each cell is the worst value at that corner (schematic unless "
-             "marked extracted); - means the row is not judged there or was not measured.", "",
+    where = ("the netlist column says which blocks the row's bench simulated from their layouts"
+             if sources else "schematic unless marked extracted")
+    lines = [f"Figures from {run_name}; each cell is the worst value at that corner ({where}); - means "
+             "the row is not judged there or was not measured.", "",
              "| row | limit | " + " | ".join(corners) + " | status |" + (" netlist |" if sources else ""),
              "|---|---|" + "---|" * len(corners) + "---|" + ("---|" if sources else "")]
     for spec in specs:

@@ -239,6 +239,20 @@ missed). Figures are schematic unless marked; each names the run that made it.
   ss_cold, 0.74 uA at tt (the comment said > 0.7 uA); ST 11.4-19.5 mV when running; 7.6-12.2 uA
   back into VBN at VBN = 0, 3.4-5.9 uA of it from MS1 (the comment said 8-12 uA from MS1).
 
+## Drawn mirrors (layout/)
+- **Device probes inside the mirrors void an extracted run.** The extracted netlists number their
+  devices anew, so the terr bench's @m probes of xm1a and xm2a (VDS - Vdsat margins) failed once
+  the layout key was set. Fix: the margins are read off bench replicas of one unit whose gate and
+  drain follow the cell's nets through unity VCVSs (benches/terr.sp); inner net names survive
+  extraction, so v(xdut.xmn_b.g1) and the like still serve.
+- **What extraction moved** (CI run of commit 06b5f44 against the schematic runs of the same
+  cells): excess phase +1.2 to +1.6 deg (tt 7.85 -> 9.08, ss_hot 10.06 -> 11.65, ff_hot 9.43 ->
+  10.59; ff_hot_lv 10.24 -> 11.44, sf 20.4 -> 22.5 deg), from the wiring's 417 fF (isemo_mirn)
+  and 584 fF (isemo_mirp) on the loops' nodes; the input step (stability run 1) 52.9 -> 57.0% at
+  ss_cold. Every row that held on the schematic still holds; ss_hot keeps 0.35 deg of the excess
+  phase's 12. The whole cell's operating point at 0 C converges less often by Newton (see the
+  tm chords under Benches).
+
 ## Benches and measurement
 - **.noise stops short of 30 MHz.** A dec 20 sweep from 1 kHz ends on its last grid point,
   28.2 MHz, and the integrated total stops there. Fix: benches/noise.sp adds the stretch to

@@ -34,17 +34,17 @@ run: **sim C** is `signoff sim signoff/isemo.toml BENCH --corner C` (or
 `signoff/isemo_crossings.toml` for a crossing), with the two drawn mirrors extracted unless
 marked schematic (`--schematic`); **by hand** is a scratch ngspice deck on signoff's corner
 header. **CI run** is the whole `signoff run` of each configuration in the clean-clone CI run
-that these files went into.
+of commit 06b5f44 (cells and benches as committed here).
 
 | id | case | severity | fix, or the reason for none | covered by | measured figure | status |
 |---|---|---|---|---|---|---|
-| C3-1 | sf: excess phase 20.6 deg, NMOS OUT2 +1.57% at 2 uA: the NMOS shift lets D1 fall out of saturation when the n and p thresholds move apart | high (a process crossing misses two rows) | not mended: D1 = VGS1 + VGS(lvt down) - VSG(pfet up) counts the n threshold twice and the p once; three attempts (matched pfet sources, loop gain by L 3 on bb, up-follower density) each broke another row (docs/failures.md, NMOS mirror) | rows excess_phase and terr of signoff/isemo_crossings.toml at sf; terr.sp prints dsat_m1n_mv | excess phase 22.5 deg (sim sf, extracted), 20.4 (schematic); terr +1.74% at 2 uA (schematic) | open, on signoff/pending |
-| C3-2 | ff, 1.71 V, 85 C: Rout 5.0 MOhm at 1.2 V; the PMOS X 0.50 V below VDD | high | the PMOS shift's fixed part from a VSG(p) - VGS(lvt) reference, longer R1/R2 units, U units at L 2 (docs/failures.md, PMOS mirror) | row rout of signoff/isemo_crossings.toml at ff_hot_lv | 48.8 MOhm (sim ff_hot_lv, schematic); X 0.36-0.46 V below VDD at 20 uA over ten corners (by hand) | fixed |
-| C3-3 | ss, 1.71 V, 0 C, passives low: THD -43.7 dBc, nearly all HD3 | high | an undegenerated copy of the pair (0.77 uA tail) crossed into DA/DB cancels the cubic term; R_deg, C_lead and followers retuned (docs/failures.md, V-I) | row thd at every corner and crossing | -46.5 dBc at ss_cold_lp, -46.7 at ss_cold, -52.2 at tt (schematic) | fixed |
-| C3-4 | the stability figure hides its cause (C_lead's lead in normal mode; a mirror loop in test mode) | medium | run 1 kept as it is; run 2 judged against its own settled change; benches/stab_loops.py prints each IAFCM loop's phase margin, broken by a Tian probe that keeps the DC point (normal and test mode) | stab bench, every corner | PMOS D1-G1 35.5 deg tt (34.2 ss_cold), NMOS D1-G1 56.3, NMOS K 43.4, PMOS K 83.9 deg (schematic, sim tt); run 2 reads 10^4 % (settled change 1-3 nA) | covered; the stability row stays open |
-| C3-5 | Gm is not flat: the 10 MHz phase is met by C_lead's magnitude peak | medium | not done: the mirrors' own lag was not cut in this round; the gm bench prints the flatness | gm bench (gm_ratio_10m/20m/30m, gm_peak_us, gm_peak_mhz), every corner | 1.076 / 1.326 / 1.581 at 10/20/30 MHz, peak 190 uS at 52 MHz (sim tt, extracted) | open (review:C3-5 on signoff/pending) |
-| C3-6 | the noise figure is referred by a gain that peaks | medium | the noise bench also prints the figure referred by the 1 MHz Gm and the split by block (isemo.measure noise-split) | noise bench at tt | 213.3 uV (row), 273.0 uV by the 1 MHz Gm; NMOS mirrors 63.6% of the MOS noise power, their M1 36.6% (schematic, before the V-I's HD3 copy; the row now reads 210.8 uV) | covered; the noise row stays open |
-| C3-7 | tm_rout read one chord around its own .ac point | high | chords 0.5/0.6, 0.8/0.9, 1.1/1.2 V on both pads, each against the .ac value at its midpoint; each chord a line fitted to an 11-point DC sweep, points whose operating point did not converge left out (docs/failures.md, Benches) | row tm_rout, every corner | ss_hot -19.5% (0.5/0.6) and -13.5% (1.1/1.2), schematic; the PMOS mend took ss_cold from -15.6% to -4.3% | open at ss_hot (signoff/pending) |
-| C3-8 | tm_terr read side A only | medium | side B read too (ITB driven, ITA = 0): both pads at 2, 20, 50 uA, 12 values | row tm_terr, every corner | -0.112 points worst (ff_hot, schematic) | fixed |
+| C3-1 | sf: excess phase 20.6 deg, NMOS OUT2 +1.57% at 2 uA: the NMOS shift lets D1 fall out of saturation when the n and p thresholds move apart | high (a process crossing misses two rows) | not mended: D1 = VGS1 + VGS(lvt down) - VSG(pfet up) counts the n threshold twice and the p once; three attempts (matched pfet sources, loop gain by L 3 on bb, up-follower density) each broke another row (docs/failures.md, NMOS mirror) | rows excess_phase and terr of signoff/isemo_crossings.toml at sf; terr.sp prints dsat_m1n_mv | excess phase 22.49 deg, terr +1.737% at 2 uA (CI run, crossings, extracted); 20.4 deg and +1.74% on the schematic (sim sf) | open, on signoff/pending |
+| C3-2 | ff, 1.71 V, 85 C: Rout 5.0 MOhm at 1.2 V; the PMOS X 0.50 V below VDD | high | the PMOS shift's fixed part from a VSG(p) - VGS(lvt) reference, longer R1/R2 units, U units at L 2 (docs/failures.md, PMOS mirror) | row rout of signoff/isemo_crossings.toml at ff_hot_lv | 46.9 MOhm (CI run, crossings, extracted), 48.8 MOhm (sim ff_hot_lv, schematic); X 0.36-0.46 V below VDD at 20 uA over ten corners (by hand, schematic) | fixed |
+| C3-3 | ss, 1.71 V, 0 C, passives low: THD -43.7 dBc, nearly all HD3 | high | an undegenerated copy of the pair (0.77 uA tail) crossed into DA/DB cancels the cubic term; R_deg, C_lead and followers retuned (docs/failures.md, V-I) | row thd at every corner and crossing | -46.52 dBc at ss_cold_lp, -46.74 at ss_cold, -52.21 at tt (CI run, extracted mirrors) | fixed |
+| C3-4 | the stability figure hides its cause (C_lead's lead in normal mode; a mirror loop in test mode) | medium | run 1 kept as it is; run 2 judged against its own settled change; benches/stab_loops.py prints each IAFCM loop's phase margin, broken by a Tian probe that keeps the DC point (normal and test mode) | stab bench, every corner | phase margins at tt: PMOS D1-G1 35.5 deg (33.0 worst, ss_hot), NMOS D1-G1 56.3, NMOS K 43.4 (39.1 worst, ss_cold), PMOS K 83.9 (the probe copies are schematic); run 1 38-57%, run 2 20,841-30,611% (settled change 1-3 nA), test mode 14-32% (CI run) | covered; the stability row stays open |
+| C3-5 | Gm is not flat: the 10 MHz phase is met by C_lead's magnitude peak | medium | not done: the mirrors' own lag was not cut in this round; the gm bench prints the flatness | gm bench (gm_ratio_10m/20m/30m, gm_peak_us, gm_peak_mhz), every corner | 1.072 / 1.320 / 1.566 at 10/20/30 MHz, peak 187.8 uS at 52.1 MHz (tt); 1.131 at 10 MHz on ss_hot (CI run, extracted mirrors) | open (review:C3-5 on signoff/pending) |
+| C3-6 | the noise figure is referred by a gain that peaks | medium | the noise bench also prints the figure referred by the 1 MHz Gm and the split by block (isemo.measure noise-split) | noise bench at tt | 211.3 uV (row), 278.0 uV by the 1 MHz Gm; NMOS mirrors 64.8% of the noise power, PMOS mirrors 8.9%, pair 7.9%, R_deg 11.2%, followers 6.3% (CI run, extracted mirrors) | covered; the noise row stays open |
+| C3-7 | tm_rout read one chord around its own .ac point | high | chords 0.5/0.6, 0.8/0.9, 1.1/1.2 V on both pads, each against the .ac value at its midpoint; each chord a line fitted to an 11-point DC sweep, points whose operating point did not converge left out (docs/failures.md, Benches) | row tm_rout, every corner | ss_hot -13.5% (0.5/0.6 V) and -9.1% (1.1/1.2 V); ss_cold -5.1% worst, tt -0.58%, ff_hot -1.90% (CI run, extracted mirrors); on the schematic the PMOS mend took ss_cold 1.1/1.2 V from -15.6% to -4.3% | open at ss_hot (signoff/pending) |
+| C3-8 | tm_terr read side A only | medium | side B read too (ITB driven, ITA = 0): both pads at 2, 20, 50 uA, 12 values | row tm_terr, every corner | -0.112 points worst (ff_hot), -0.061 tt (CI run, extracted mirrors) | fixed |
 | C3-9 | absolute kit paths, a citation of a file not in the tree, no banners, design history in the cells | low | decks and the top level find the kit under $PDK_ROOT; the citation replaced by the tm bench's drop figures; ruled banners on every cell and deck; history moved to docs/failures.md | reading the files; each edited deck run at tt (gm, idd, psr, thd, tm) with unchanged netlists | gm, idd and psr decks gave byte-identical run.sp before and after the comment edits | fixed |
-| C3-10 | ss, 1.89 V, 0 C: start-up read 30 us from trapezoidal ringing of the supply current | medium | gear integration in benches/startup.sp | row startup at every corner and crossing | 3.74 us worst (ss_cold), 2.16 us at ss_cold_hv (schematic) | fixed |
+| C3-10 | ss, 1.89 V, 0 C: start-up read 30 us from trapezoidal ringing of the supply current | medium | gear integration in benches/startup.sp | row startup at every corner and crossing | 4.01 us worst (ss_cold), 2.72 us at ss_cold_hv (CI run, extracted mirrors) | fixed |
