@@ -170,4 +170,4 @@ signoff/isemo.toml --readme README.md` after a whole run.
 signoff/pending lists every row not yet met, with its measured worst figure and its attempts,
 and every part not yet built; CI prints it. Open now: the noise row (211.3 uV), the stability
 row, tm_rout at ss_hot (-13.5%), the excess phase and terr at the sf crossing (the NMOS shift),
-|Gm| flatness (review case C3-5), the three planted circuit and logic faults and the datasheet.
+the flatness of Gm (review case C3-5), the three planted circuit and logic faults and the datasheet.

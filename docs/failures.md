@@ -157,6 +157,21 @@ missed). Figures are schematic unless marked; each names the run that made it.
   which already sits 0.09 V below VDD at 50 uA (DR-5). Next: an n-referenced shift with headroom
   freed by lower-VGS or degenerated mirror units, or a replica servo.
 
+- **|Gm| not flat (review case C3-5; not mended).** |Gm| is 1.072x its 1 MHz value at 10 MHz,
+  1.566x at 30 MHz and peaks at 187.8 uS near 52 MHz (tt, extracted, CI run): C_lead's lead
+  meets the 10 MHz phase by a magnitude peak. Tried, each alone on a copy of the cells (`signoff
+  sim ... gm --corner tt|ss_hot --schematic`; baseline 7.85 / 10.06 deg, 10 MHz ratio 1.055 /
+  1.111, peak 167 uS at 65 MHz / 130 uS at 34 MHz): (1) the NMOS down-followers' current +50%
+  (nine VBN sinks for six): 7.68 / 10.11 deg, ratio 1.051 / 1.105, peak 156 / 125 uS, the
+  follower's pole at G1 is not the lag at ss_hot; (2) C_lead 18 x 18 -> 15 x 15 um: 11.79 /
+  14.44 deg (the mirrors' own lag at 10 MHz is 12-14 deg), ratio 1.018 / 1.051; (3) the NMOS
+  mirror's Zobel Cd 10 x 10 -> 7 x 7 um: 4.34 / 5.15 deg, but the D1-G1 loop less damped, peak
+  267 uS at 72 MHz; (4) Cd 7 x 7 with C_lead 15 x 15: 8.28 / 9.55 deg, ratio 1.013 / 1.048
+  (flat to 10 MHz), but the peak moves out and up, 246 uS at 74 MHz (175 at 55 MHz on ss_hot).
+  (4) is the direction (Cd sets the lag; the D1-G1 loop's damping must then come from
+  elsewhere than Cd's capacitance), not taken: it needs the stability row's step and the loop
+  margins run again with it, and a whole run on the extracted mirrors.
+
 ## PMOS mirror (isemo_mirp)
 - **Two lvt followers as the shifter** (first cut): 1.03-1.04 V of shift at every current (the
   body effect of both cancels the tracking), VSD1 0.086 V at 2 uA, terr 7.9% at 2 uA on tt.
