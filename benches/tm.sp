@@ -17,8 +17,9 @@ ISEMO tm: test mode, pad readings against the internal probe
 * so the rout row's window ends are read too. rout_dev_pct = 100 (Rdc - Rac)/Rac (6 values);
 * rout_dc_mohm is each chord's Rdc. A chord over the whole window (0.5/1.2 V at ss_hot read -27%
 * against the .ac value at 0.85 V) measures the curvature of I(V), not the tester's error, so
-* each chord is compared at its own midpoint. reltol 1e-6 and a small abstol: a 0.1 V chord of a
-* 100 MOhm output moves 1 nA in 20 uA. Rdc is the slope of a line fitted to a DC sweep of the
+* each chord is compared at its own midpoint. reltol 3e-6 and a small abstol: a 0.1 V chord of a
+* 100 MOhm output moves 1 nA in 20 uA (at ss_cold the converged sweep points agree with those at
+* reltol 1e-6 within 2 fA, and at 1e-6 more of them fall back to the transient operating point). Rdc is the slope of a line fitted to a DC sweep of the
 * pad over the chord in 10 mV steps (11 points), each point solved from its neighbour. At 0 C
 * the whole cell's operating point does not always converge by Newton and ngspice then falls
 * back to a transient operating point, whose residue (about 2 nA at VSP and 17 nA at VTMI, pins
@@ -30,7 +31,7 @@ ISEMO tm: test mode, pad readings against the internal probe
 .include isemo_load.spice
 .param vdd=1.8
 .option num_threads=1
-.option reltol=1e-6 abstol=1e-15 vntol=1e-9
+.option reltol=3e-6 abstol=1e-15 vntol=1e-9
 
 vdd  vdd  0 {vdd}
 vsp sp 0 0.85

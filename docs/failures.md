@@ -296,7 +296,13 @@ missed). Figures are schematic unless marked; each names the run that made it.
   is 100 times the chord's 0.2 nA. A DC sweep with each point solved from its neighbour fails
   too, now and then, under signoff's settings. Fix: benches/tm.sp fits a line to an 11-point
   sweep of each chord and leaves out each point with more than 10 pA at VSP or VTMI
-  (chord_points_used is printed; fewer than five fail the row).
+  (chord_points_used is printed; fewer than five fail the row). Each such point first runs
+  ngspice's gmin stepping, so the bench took 23-29 min at ss_cold, the whole CI's longest job;
+  at reltol 3e-6 instead of 1e-6 no sweep point of a trial chord fell back (0.47-0.60 V, ss_cold,
+  by hand), its converged points agreed within 2 fA, and the run took 13.8 min alone; the six
+  chords read -0.11, -0.03, -3.46, -0.49, -0.07, -3.14% against -0.56, 0.00, -5.13, -0.03,
+  0.15, -3.54% at 1e-6 (`signoff sim ... tm --corner ss_cold`, extracted): about 2 points of
+  numerical spread at 0 C, against the row's 10. The bench runs at 3e-6.
 - **Run 2 of the stab bench judged against its own settled change.** The load reference step
   moves the output's settled current by only 1-3 nA, while the output capacitance's displacement
   current during the 5 ns edge is about 0.4 uA, so the figure reads 21,000-31,000% (tt, ss_cold)
