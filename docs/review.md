@@ -44,7 +44,7 @@ of commit 06b5f44 (cells and benches as committed here).
 | C3-4 | the stability figure hides its cause (C_lead's lead in normal mode; a mirror loop in test mode) | medium | run 1 kept as it is; run 2 judged against its own settled change; benches/stab_loops.py prints each IAFCM loop's phase margin, broken by a Tian probe that keeps the DC point (normal and test mode) | stab bench, every corner | phase margins at tt: PMOS D1-G1 35.5 deg (33.0 worst, ss_hot), NMOS D1-G1 56.3, NMOS K 43.4 (39.1 worst, ss_cold), PMOS K 83.9 (the probe copies are schematic); run 1 38-57%, run 2 20,841-30,611% (settled change 1-3 nA), test mode 14-32% (CI run) | covered; the stability row stays open |
 | C3-5 | Gm is not flat: the 10 MHz phase is met by C_lead's magnitude peak | medium | not mended: four attempts (follower current, C_lead, the Zobel's Cd, Cd with C_lead) recorded in docs/failures.md, NMOS mirror; Cd 7 x 7 with C_lead 15 x 15 flattens the magnitude of Gm to 10 MHz but raises the peak beyond, not taken before its step and loop margins are run; the gm bench prints the flatness | gm bench (gm_ratio_10m/20m/30m, gm_peak_us, gm_peak_mhz), every corner | 1.072 / 1.320 / 1.566 at 10/20/30 MHz, peak 187.8 uS at 52.1 MHz (tt); 1.131 at 10 MHz on ss_hot (CI run, extracted mirrors) | open (review:C3-5 on signoff/pending) |
 | C3-6 | the noise figure is referred by a gain that peaks | medium | the noise bench also prints the figure referred by the 1 MHz Gm and the split by block (isemo.measure noise-split) | noise bench at tt | 211.3 uV (row), 278.0 uV by the 1 MHz Gm; NMOS mirrors 64.8% of the noise power, PMOS mirrors 8.9%, pair 7.9%, R_deg 11.2%, followers 6.3% (CI run, extracted mirrors) | covered; the noise row stays open |
-| C3-7 | tm_rout read one chord around its own .ac point | high | chords 0.5/0.6, 0.8/0.9, 1.1/1.2 V on both pads, each against the .ac value at its midpoint; each chord a line fitted to an 11-point DC sweep, points whose operating point did not converge left out (docs/failures.md, Benches) | row tm_rout, every corner | ss_hot -13.5% (0.5/0.6 V) and -9.1% (1.1/1.2 V); ss_cold -5.1% worst, tt -0.58%, ff_hot -1.90% (CI run, extracted mirrors); on the schematic the PMOS mend took ss_cold 1.1/1.2 V from -15.6% to -4.3% | open at ss_hot (signoff/pending) |
+| C3-7 | tm_rout read one chord around its own .ac point | high | chords 0.5/0.6, 0.8/0.9, 1.1/1.2 V on both pads, each against the .ac value at its midpoint; each chord a line fitted to an 11-point DC sweep, points whose operating point did not converge left out (docs/failures.md, Benches) | row tm_rout, every corner | ss_hot -13.5% (0.5/0.6 V) and -9.1% (1.1/1.2 V); ss_cold -3.5% worst, tt -0.58%, ff_hot -1.90% (CI run of commit 122073c, extracted mirrors); on the schematic the PMOS mend took ss_cold 1.1/1.2 V from -15.6% to -4.3% | open at ss_hot (signoff/pending) |
 | C3-8 | tm_terr read side A only | medium | side B read too (ITB driven, ITA = 0): both pads at 2, 20, 50 uA, 12 values | row tm_terr, every corner | -0.112 points worst (ff_hot), -0.061 tt (CI run, extracted mirrors) | fixed |
 | C3-9 | absolute kit paths, a citation of a file not in the tree, no banners, design history in the cells | low | decks and the top level find the kit under $PDK_ROOT; the citation replaced by the tm bench's drop figures; ruled banners on every cell and deck; history moved to docs/failures.md | reading the files; each edited deck run at tt (gm, idd, psr, thd, tm) with unchanged netlists | gm, idd and psr decks gave byte-identical run.sp before and after the comment edits | fixed |
 | C3-10 | ss, 1.89 V, 0 C: start-up read 30 us from trapezoidal ringing of the supply current | medium | gear integration in benches/startup.sp | row startup at every corner and crossing | 4.01 us worst (ss_cold), 2.72 us at ss_cold_hv (CI run, extracted mirrors) | fixed |
