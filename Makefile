@@ -10,7 +10,7 @@ BENCHES = gm thd noise idd rout terr tm stab startup psr
 CONFIGS = $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup main test pytest signoff pending clean layout
+.PHONY: setup main test pytest signoff pending clean layout tmctl tmctl-update
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
@@ -28,10 +28,25 @@ layout:
 	$(LAYOUT_PYTHON) layout/isemo_mirn.py
 	$(LAYOUT_PYTHON) layout/isemo_mirp.py
 
+# The test-mode logic as the whole-cell benches simulate it: the stock OpenROAD flow hardens
+# rtl/isemo_tmctl.sv (flow/run_flow.sh, into build/flow) and flow/netlist.py turns its routed
+# netlist into build/tmctl/isemo_tmctl.spice, which the sign-off's rebuilt check holds equal to
+# the committed cells/isemo_tmctl.spice. After a change of the RTL or the flow, `make tmctl-update`.
+KIT_HD_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+FLOW_NETLIST = build/flow/results/sky130hd/isemo_tmctl/base/6_final.v
+tmctl:
+	@mkdir -p build/tmctl
+	bash flow/run_flow.sh > build/tmctl/flow.log 2>&1 || { cat build/tmctl/flow.log; exit 1; }
+	$(PYTHON) flow/netlist.py $(FLOW_NETLIST) $(KIT_HD_SPICE) > build/tmctl/isemo_tmctl.spice.tmp
+	mv build/tmctl/isemo_tmctl.spice.tmp build/tmctl/isemo_tmctl.spice
+
+tmctl-update: tmctl
+	cp build/tmctl/isemo_tmctl.spice cells/isemo_tmctl.spice
+
 # Every configuration at once, each with its own -j: the whole-cell configuration's last
 # minutes hold a single long bench (tm at ss_cold), which leaves the other cores to the crossings
 # and the drawn mirrors. Each run's output is printed whole, in order, after all have ended.
-signoff: layout
+signoff: layout tmctl
 	@mkdir -p build/logs; for c in $(SIGNOFF_CONFIGS); do n=$$(basename $$c .toml); \
 	  ( signoff run $$c -j $(JOBS) > build/logs/$$n.log 2>&1; echo $$? > build/logs/$$n.rc ) & \
 	  done; wait; status=0; for c in $(SIGNOFF_CONFIGS); do n=$$(basename $$c .toml); \

@@ -73,3 +73,46 @@ def test_netlist_column_from_config(tmp_path):
         report.table(values, limits, "a test", config)
     with pytest.raises(ReportError, match="c2.toml"):
         report.table(values, limits, "a test", tmp_path / "c2.toml")
+
+
+def datasheet_inputs(tmp_path, order):
+    limits = tmp_path / "l.toml"
+    limits.write_text('[[corner]]\nname = "tt"\n[[corner]]\nname = "ss"\n'
+                      '[[spec]]\nname = "terr"\nfigure = "terr.e"\nmin = -0.5\nmax = 0.5\nunit = "%"\n'
+                      '[[spec]]\nname = "idd"\nfigure = "idd.i"\nmax = 0.5\nunit = "mA"\n')
+    config = tmp_path / "c.toml"
+    config.write_text('[[bench]]\nname = "terr"\ndeck = "t.sp"\n[[bench]]\nname = "idd"\ndeck = "i.sp"\n')
+    rows = ["terr,tt,0.1,%,schematic", "terr,tt,-0.3,%,schematic", "terr,ss,0.45,%,schematic",
+            "terr,ss,-0.2,%,schematic"]
+    values = tmp_path / "v.csv"
+    values.write_text("row,where,value,unit,netlist\n" + "\n".join(rows[::order]) + "\nidd,tt,0.43,mA,schematic\n")
+    crossings = tmp_path / "x.csv"
+    crossings.write_text("row,where,value,unit,netlist\nterr,sf,1.7,%,schematic\nterr,fs,-0.1,%,schematic\n")
+    return values, limits, config, crossings
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_datasheet_min_typ_max_in_both_orders(tmp_path, order):
+    values, limits, config, crossings = datasheet_inputs(tmp_path, order)
+    text = report.datasheet_table(values, limits, config, "run A", crossings, "run B")
+    terr = [l for l in text.splitlines() if l.startswith("| terr")][0]
+    # min -0.3, typical at tt the one of least margin (-0.3), max 0.45, crossings -0.1 to 1.7
+    assert terr == "| terr | % | -0.3 | -0.3 | 0.45 | -0.1 to 1.7 | -0.5 to 0.5 | met | schematic |"
+    idd = [l for l in text.splitlines() if l.startswith("| idd")][0]
+    assert idd == "| idd | mA | 0.43 | 0.43 | 0.43 | - | <= 0.5 | met | schematic |"
+    assert "run A" in text and "run B" in text
+
+
+def test_datasheet_missed_and_written_between_markers(tmp_path):
+    values, limits, config, _ = datasheet_inputs(tmp_path, 1)
+    values.write_text("row,where,value,unit,netlist\nterr,tt,0.1,%,schematic\nterr,ss,-0.7,%,schematic\n")
+    sheet = tmp_path / "d.md"
+    sheet.write_text("head\n<!-- electrical begin -->\nold\n<!-- electrical end -->\ntail\n")
+    assert report.main([str(values), str(limits), "--config", str(config), "--datasheet", str(sheet)]) == 0
+    text = sheet.read_text()
+    assert "old" not in text and text.startswith("head\n") and text.endswith("tail\n")
+    assert "| terr | % | -0.7 | 0.1 | 0.1 | - | -0.5 to 0.5 | missed |" in text
+    assert "| idd | mA | - | - | - | - | <= 0.5 | not measured |" in text
+    sheet.write_text("no markers\n")
+    assert report.main([str(values), str(limits), "--config", str(config), "--datasheet", str(sheet)]) == 2
+    assert report.main([str(values), str(limits), "--datasheet", str(sheet)]) == 2

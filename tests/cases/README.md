@@ -8,3 +8,6 @@ Inputs written for the project's own tests (none taken from elsewhere):
   which the raw reader must refuse.
 - garbled.raw: an ngspice ASCII raw file whose last value is a word, which the raw reader must
   refuse.
+- netlist/tmctl.v, netlist/kit.spice: a gate-level isemo_tmctl in the form of the flow's routed
+  netlist, and three cell headers in the form of the kit's SPICE file (one with a continuation
+  line), for flow/netlist.py; the tests derive the failing inputs from them.
