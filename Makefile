@@ -67,6 +67,13 @@ CROSSINGS_JOBS ?= 4
 crossings: layout
 	signoff run signoff/isemo_crossings.toml -j $(CROSSINGS_JOBS) --out build/crossings
 
+# The datasheet's plots (docs/plots/*.png but the layouts) from a whole sign-off run's folder:
+# isemo/plots.py says which of its files each plot reads. Fails, writing none, if one is missing.
+RUN ?= build/signoff/isemo
+.PHONY: plots
+plots:
+	$(PYTHON) -m isemo.plots $(RUN) docs/plots
+
 test: pytest pending signoff
 
 clean:

@@ -11,6 +11,8 @@ ISEMO gm: Gm at 1 MHz and excess phase at 10 MHz, whole cell in its load
 * Flatness: |Gm| of each output from 1 to 100 MHz (100 points a decade) into gm_ac.dat, in uS;
 * the post command (isemo.measure flatness) prints gm_ratio_10m, _20m, _30m = |Gm(f)| / |Gm(1 MHz)|
 * and the peak up to 100 MHz, gm_peak_us at gm_peak_mhz, for OUTP then OUTN. No row judges them.
+* Bode plot (docs/plots/gm.png, isemo/plots.py): |Gm| in uS and the excess phase in degrees (lag
+* positive) of each output from 100 kHz to 100 MHz, 20 points a decade, into gm_bode.dat.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/isemo.spice
 .include isemo_load.spice
@@ -61,5 +63,11 @@ ac dec 100 1meg 100meg
 let gmp = mag(i(vap)) * 1e6
 let gmn = mag(i(van)) * 1e6
 wrdata gm_ac.dat gmp gmn
+ac dec 20 100k 100meg
+let bmp = mag(i(vap)) * 1e6
+let bpp = -180 / pi * cph(i(vap))
+let bmn = mag(i(van)) * 1e6
+let bpn = -180 / pi * cph(-i(van))
+wrdata gm_bode.dat bmp bpp bmn bpn
 .endc
 .end

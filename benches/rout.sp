@@ -12,6 +12,8 @@ ISEMO rout: output resistance of each output, NMOS and PMOS mirrors in parallel,
 * where OUT2's cascode, sharing K with OUT1 of the other output, couples the two outputs).
 * rout_op_mohm: each output alone at OUTP/OUTN in normal mode at the cell's own bias, 0.85 V
 * (a separate DUT instance in this deck).
+* Each pad reading is also written to rout_padp_V.dat and rout_padn_V.dat (V = 0.5, 0.85, 1.2) for
+* the datasheet's plot (isemo/plots.py).
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/isemo.spice
 .include isemo_load.spice
@@ -59,6 +61,7 @@ foreach vpad 0.5 0.85 1.2
   ac lin 1 10 10
   let rp = 1 / abs(real(i(vpadp))) / 1e6
   echo "rout_mohm = $&rp"
+  wrdata rout_padp_{$vpad}.dat rp
 end
 ac lin 1 10 10
 let rop = 1 / abs(real(i(vo2p))) / 1e6
@@ -74,6 +77,7 @@ foreach vpad 0.5 0.85 1.2
   ac lin 1 10 10
   let rn = 1 / abs(real(i(vpadn))) / 1e6
   echo "rout_mohm = $&rn"
+  wrdata rout_padn_{$vpad}.dat rn
 end
 ac lin 1 10 10
 let ron = 1 / abs(real(i(vo2n))) / 1e6

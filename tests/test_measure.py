@@ -365,7 +365,8 @@ def test_noise_split_refuses_a_missing_device(tmp_path):
 
 @pytest.mark.parametrize("name", ["truncated.raw", "garbled.raw"])
 def test_bad_raw_files_fail(name):
-    with pytest.raises(MeasureError):
+    assert (CASES / name).is_file()             # the case itself, not a missing file, must fail
+    with pytest.raises(MeasureError, match="numbers where|not a number"):
         measure.read_raw(CASES / name)
 
 

@@ -11,3 +11,7 @@ Inputs written for the project's own tests (none taken from elsewhere):
 - netlist/tmctl.v, netlist/kit.spice: a gate-level isemo_tmctl in the form of the flow's routed
   netlist, and three cell headers in the form of the kit's SPICE file (one with a continuation
   line), for flow/netlist.py; the tests derive the failing inputs from them.
+- kit_cells.spice: two subcircuits in the form of the kit's standard-cell SPICE library, for the
+  model's test of the kit cells that a whole-cell deck needs (their devices are placeholders).
+- plots/make_run.py: writes a small synthetic run folder in the layout that `signoff run` leaves,
+  with known data, for tests/test_plots.py (written at test time into a temporary folder).
