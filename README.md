@@ -83,6 +83,7 @@ those of the table above (the same run: the two mirrors extracted, the other blo
 | Rout at 20 uA | 20 MOhm | 60 MOhm a mirror | 357 MOhm tt, 96.1 MOhm worst (ss_hot), both mirrors of an output in parallel | within |
 | step overshoot | 10% | 5% | 52.1% tt, 57.0% worst (input step, ss_cold) | past (limit missed) |
 | start-up | 20 us | 5 us | 1.66 us tt, 4.01 us worst (ss_cold) | within |
+| NMOS shifter's top node below VDD, 50 uA, 1.71 V (DR-5) | none (terr at 50 uA) | >= 0.15 V | 90.7 mV ss_cold, 88.3 mV ss_hot (terr bench, t1_top_mv); terr at 50 uA met | past (no row) |
 
 The crossings of the ranges (sf, fs, ff and ss at the other supply and temperature ends, passives
 against the transistors) are in docs/crossings.md: every row holds there but the excess phase

@@ -308,3 +308,28 @@ missed). Figures are schematic unless marked; each names the run that made it.
   current during the 5 ns edge is about 0.4 uA, so the figure reads 21,000-31,000% (tt, ss_cold)
   and keeps the stability row missed for a reason other than the mirrors' damping. Kept as it is
   (the row's figure); the stability row stays on signoff/pending.
+
+## Model (isemo/model.py)
+- **Model noise 17% above the transistors' at tt (252.9 against 211.3 uV extracted; +7.8 to
+  +26.5% over the corners, schematic).** Cause: each side's mirror output noise was divided by the
+  low-frequency Gm, while the noise bench refers each frequency by the cell's gain 2 T(f) g(f);
+  the mirrors' T(f) scales signal and noise alike, the V-I's g(f) (1.34x by 25 MHz) the signal
+  only. Second cause, at the other corners: the mirror chain's noise run was biased at 20 uA,
+  not at the V-I's side current at zero input (16.1 uA ss_cold, 25.6 uA ff_hot). Fix: the mirror
+  noise referred to its own input and divided by g(f), the run biased at the V-I's own side
+  current: 210.51 against 211.3 uV at tt (-0.37%, model bench, extracted mirrors), -0.41 to
+  -1.27% at the other corners (schematic mirrors). Review case C3-12.
+- **The model's transistor THD ran at 1.8 V at every corner.** The thd deck that the model bench
+  reuses sets `.param vdd=1.8` after the corner's header, and the last value wins. Fix: the model
+  drops that line, so the corner's supply holds. At tt (1.8 V) nothing moved.
+- **The model bench stopped at its thd deck after the test-mode logic was generated from the
+  flow.** The bench's fixture drives TM and RST_N through kit inverters, which the hand-wired
+  isemo_tmctl had carried into the netlist and the flow's does not. Fix: the model bench lists
+  sky130_fd_sc_hd__inv_1 among its cells (signoff/isemo.toml).
+
+## Tests
+- **Two test cases were never in the repository.** tests/cases/truncated.raw and garbled.raw
+  fell under .gitignore's `*.raw`, so in a clone the raw reader's tests passed on a missing file,
+  not on the faults the cases hold. Fix: .gitignore keeps tests/cases/*.raw, both files are
+  committed, and the test first asserts that the case exists and matches the reader's message
+  for that fault.
