@@ -17,7 +17,7 @@ deck and every command bench that lists one of them in `cell`; a command bench t
 markers `<!-- results begin -->` and `<!-- results end -->`; otherwise it prints the table.
 With --datasheet it writes the electrical characteristics instead, between
 `<!-- electrical begin -->` and `<!-- electrical end -->`: for each row the least and the greatest
-value over all the corners, the typical (the value at tt; where the row has several there, the
+value over all the corners (the limits file's rows, then the configuration's own), the typical (the value at tt; where the row has several there, the
 one of least margin), the values' range over the crossings of a second run (--crossings, the
 rows of the same name), the limit, whether it is met, and the netlist it came from.
 A missing or garbled file is an error (exit status 2), never an empty table.
@@ -83,6 +83,14 @@ def rows_of(limits_path):
     return [spec for spec in limits.get("spec", [])], [corner["name"] for corner in limits.get("corner", [])]
 
 
+def project_rows(config_path):
+    """The configuration's own [[spec]] rows (beside the locked limits file's)."""
+    try:
+        return tomllib.loads(Path(config_path).read_text()).get("spec", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ReportError(f"{config_path}: {error}") from None
+
+
 def sources_of(config_path):
     """Bench name -> the netlist its rows come from, by the configuration: 'NAMES extracted, rest
     schematic', 'schematic', or 'no transistors' for a command bench that lists no cell."""
@@ -110,6 +118,7 @@ def table(values_path, limits_path, run_name, config_path=None):
     values = read_values(values_path)
     specs, corners = rows_of(limits_path)
     sources = sources_of(config_path) if config_path else None
+    specs = specs + (project_rows(config_path) if config_path else [])
     where = ("the netlist column says which blocks the row's bench simulated from their layouts"
              if sources else "schematic unless marked extracted")
     lines = [f"Figures from {run_name}; each cell is the worst value at that corner ({where}); - means "
@@ -152,6 +161,7 @@ def datasheet_table(values_path, limits_path, config_path, run_name, crossings_p
     values = read_values(values_path)
     specs, corners = rows_of(limits_path)
     sources = sources_of(config_path)
+    specs = specs + project_rows(config_path)
     crossings = read_values(crossings_path) if crossings_path else {}
     intro = (f"Figures from {run_name}, at the corners {', '.join(corners)}: min and max over every value "
              "at every corner, typical the value at tt (where a row has several values there, the one of "

@@ -81,11 +81,13 @@ def datasheet_inputs(tmp_path, order):
                       '[[spec]]\nname = "terr"\nfigure = "terr.e"\nmin = -0.5\nmax = 0.5\nunit = "%"\n'
                       '[[spec]]\nname = "idd"\nfigure = "idd.i"\nmax = 0.5\nunit = "mA"\n')
     config = tmp_path / "c.toml"
-    config.write_text('[[bench]]\nname = "terr"\ndeck = "t.sp"\n[[bench]]\nname = "idd"\ndeck = "i.sp"\n')
+    config.write_text('[[bench]]\nname = "terr"\ndeck = "t.sp"\n[[bench]]\nname = "idd"\ndeck = "i.sp"\n'
+                      '[[spec]]\nname = "idd_own"\nfigure = "idd.i"\nmax = 0.4\nunit = "mA"\n')
     rows = ["terr,tt,0.1,%,schematic", "terr,tt,-0.3,%,schematic", "terr,ss,0.45,%,schematic",
             "terr,ss,-0.2,%,schematic"]
     values = tmp_path / "v.csv"
-    values.write_text("row,where,value,unit,netlist\n" + "\n".join(rows[::order]) + "\nidd,tt,0.43,mA,schematic\n")
+    values.write_text("row,where,value,unit,netlist\n" + "\n".join(rows[::order]) + "\nidd,tt,0.43,mA,schematic\n"
+                      "idd_own,tt,0.43,mA,schematic\n")
     crossings = tmp_path / "x.csv"
     crossings.write_text("row,where,value,unit,netlist\nterr,sf,1.7,%,schematic\nterr,fs,-0.1,%,schematic\n")
     return values, limits, config, crossings
@@ -100,6 +102,8 @@ def test_datasheet_min_typ_max_in_both_orders(tmp_path, order):
     assert terr == "| terr | % | -0.3 | -0.3 | 0.45 | -0.1 to 1.7 | -0.5 to 0.5 | met | schematic |"
     idd = [l for l in text.splitlines() if l.startswith("| idd")][0]
     assert idd == "| idd | mA | 0.43 | 0.43 | 0.43 | - | <= 0.5 | met | schematic |"
+    own = [l for l in text.splitlines() if l.startswith("| idd_own")][0]   # the configuration's own row
+    assert own == "| idd_own | mA | 0.43 | 0.43 | 0.43 | - | <= 0.4 | missed | schematic |"
     assert "run A" in text and "run B" in text
 
 

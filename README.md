@@ -34,6 +34,10 @@ production tester force currents into the mirrors and read them at two pads.
 I(OUTP), out of the pin, = I(DA) - I(DB) = Gm (VINP - VINN); I(OUTN) = -I(OUTP). Inputs and
 outputs both sit at 0.85 V common mode, so one cell drives the next.
 
+The datasheet, docs/datasheet.md, gives the pins, operating conditions, electrical
+characteristics over the corners and crossings, the model, the test mode, the layout and the
+planted faults, each figure with its run and source; its plots are in docs/plots/.
+
 ## Results at the four corners
 
 <!-- results begin -->
@@ -133,26 +137,36 @@ On a fresh machine, from the project's root:
 While designing, one bench at one corner: `signoff sim signoff/isemo.toml BENCH --corner tt`
 (BENCH: gm thd noise idd rout terr tm stab startup psr devchar; add `--schematic` to simulate
 the mirrors from their SPICE instead of their layouts). `make layout` draws both mirrors into
-build/gds/ (needed before any run that simulates them extracted); `make crossings` runs the six
-crossings of signoff/isemo_crossings.toml on their own. The README's results table is written by
+build/gds/ (needed before any run that simulates them extracted); `make tmctl` runs the flow on
+the test-mode logic and writes its SPICE cell into build/tmctl/ (`make tmctl-update` copies it
+into cells/ after a change of the RTL); `make crossings` runs the six crossings of
+signoff/isemo_crossings.toml on their own; `make plots` draws docs/plots/ from a whole run's
+folder (RUN=build/signoff/isemo). The README's results table is written by
 `python3 -m isemo.report build/signoff/isemo/spec/values.csv signoff/isemo.limits.toml --config
-signoff/isemo.toml --readme README.md` after a whole run.
+signoff/isemo.toml --readme README.md` after a whole run, and the datasheet's by the same with
+`--datasheet docs/datasheet.md --crossings build/signoff/isemo_crossings/spec/values.csv`.
 
 ## Layout of the project
 
 - cells/: one subcircuit a file, hand-written SPICE with the reason for each size beside the
-  device: isemo_bias, isemo_vi, isemo_mirn, isemo_mirp, isemo_tg, isemo_tmctl, and the top
-  level isemo.spice (with estimated wire loads), which the benches include.
+  device: isemo_bias, isemo_vi, isemo_mirn, isemo_mirp, isemo_tg, and the top level isemo.spice
+  (with estimated wire loads), which the benches include; isemo_tmctl.spice, the test-mode
+  logic, is generated (`make tmctl-update`) by flow/netlist.py from the OpenROAD flow's routed
+  netlist of rtl/isemo_tmctl.sv, and the sign-off's rebuilt check holds it to the one that
+  `make tmctl` builds in every run.
 - benches/: plain ngspice decks. gm, thd, noise, idd, rout, terr, tm, stab, startup, psr are
   the sign-off benches (each prints `name = number`); isemo_load.spice holds the bench fixtures
   (the filter's load of each output, the 100 Ohm source, the control inverters); devchar.sp
   characterises each device type (docs/devchar.md); blk_*.sp are each block's own bench, run by
   hand while designing it.
-- isemo/: measure.py (THD from a transient's FFT, settling time, overshoot), model.py (the
-  error-and-noise model, its parameters from block runs at the corner), report.py (the results
-  table below, from a sign-off run's values.csv); their tests in tests/, inputs in tests/cases/.
+- isemo/: measure.py (THD from a transient's FFT, settling time, overshoot, noise split),
+  model.py (the error-and-noise model, its parameters from block runs at the corner, held to the
+  transistors' THD and noise), report.py (the results table below and the datasheet's, from a
+  sign-off run's values.csv), plots.py (the datasheet's plots from a sign-off run's folder);
+  their tests in tests/, inputs in tests/cases/, the planted faults in tests/faults/.
 - rtl/: the test-mode control in SystemVerilog, its self-checking bench and reset test (Icarus);
-  flow/: the stock OpenROAD flow (sky130hd) on it, timed at the slow and fast corners.
+  flow/: the stock OpenROAD flow (sky130hd) on it, timed at the slow and fast corners, and
+  netlist.py, which writes its routed netlist as the SPICE cell that the analog benches run.
 - layout/: klayout.db scripts that draw the two mirrors, isemo_mirn.py and isemo_mirp.py
   (common-centroid arrays of the matched units with dummies, the rest in rows beside them,
   taps, every port labelled), on a small shared module of MOS units, taps, resistors and via
@@ -163,12 +177,16 @@ signoff/isemo.toml --readme README.md` after a whole run.
   isemo_crossings.toml (the six crossings of the ranges, same rows, mirrors extracted),
   isemo_mirn.toml and isemo_mirp.toml (kind analog: DRC, LVS, extraction and one block row each,
   and the layout's planted fault), and pending.
-- docs/: review.md (the design-review table), failures.md (each design failure, cause and fix),
-  crossings.md (the crossings' figures), devchar.md, plots/ (the layouts' PNGs).
+- docs/: datasheet.md, review.md (the design-review table), failures.md (each design failure,
+  cause and fix), crossings.md (the crossings' figures), devchar.md, plots/ (the datasheet's
+  PNGs: the main curves and the layouts).
 
 ## What is still open
 
-signoff/pending lists every row not yet met, with its measured worst figure and its attempts,
-and every part not yet built; CI prints it. Open now: the noise row (211.3 uV), the stability
-row, tm_rout at ss_hot (-13.5%), the excess phase and terr at the sf crossing (the NMOS shift),
-the flatness of Gm (review case C3-5), the three planted circuit and logic faults and the datasheet.
+signoff/pending lists every row not yet met, with its measured worst figure and its attempts;
+CI prints it. Open now, each with three or more recorded attempts in docs/failures.md: the noise
+row (211.3 uV at tt, limit 200), the stability row (the input step overshoots 38-57%), tm_rout at
+ss_hot (-13.5%), and the excess phase (22.5 deg) and terr (1.74%) at the sf crossing (the NMOS
+shift); the flatness of Gm (review case C3-5, no row); and the two stretch rows, supply
+dependency (0.597 %/V) and dynamic range (54.05 dB). docs/datasheet.md, section 9, gives each
+with its cause.

@@ -333,3 +333,7 @@ missed). Figures are schematic unless marked; each names the run that made it.
   not on the faults the cases hold. Fix: .gitignore keeps tests/cases/*.raw, both files are
   committed, and the test first asserts that the case exists and matches the reader's message
   for that fault.
+- **A [[goal]] on the model's noise difference could not be judged.** signoff's goals see only
+  the rows' figures, and no row used model.vn_diff_pct ("this run measured no figure
+  model.vn_diff_pct", clean-clone CI run of commit 35c9deb). Fix: a row of the project's own,
+  model_noise in signoff/isemo.toml, at tt.
