@@ -363,7 +363,7 @@ def test_noise_split_refuses_a_missing_device(tmp_path):
         measure.noise_split(names, table, 1e3, 30e6)
 
 
-@pytest.mark.parametrize("name", ["truncated.raw", "garbled.raw"])
+@pytest.mark.parametrize("name", ["truncated_raw.txt", "garbled_raw.txt"])
 def test_bad_raw_files_fail(name):
     assert (CASES / name).is_file()             # the case itself, not a missing file, must fail
     with pytest.raises(MeasureError, match="numbers where|not a number"):
@@ -372,7 +372,7 @@ def test_bad_raw_files_fail(name):
 
 def test_cli_noise_split_fails_on_bad_input(tmp_path, capsys):
     assert measure.main(["noise-split", str(tmp_path / "absent.raw"), "--band", "1e3", "30e6"]) == 2
-    assert measure.main(["noise-split", str(CASES / "truncated.raw"), "--band", "1e3", "30e6"]) == 2
+    assert measure.main(["noise-split", str(CASES / "truncated_raw.txt"), "--band", "1e3", "30e6"]) == 2
     noise_plot(tmp_path / "n.raw", SHARES)
     assert measure.main(["noise-split", str(tmp_path / "n.raw"), "--band", "1e3", "30e6"]) == 0
     out = capsys.readouterr().out

@@ -330,9 +330,9 @@ missed). Figures are schematic unless marked; each names the run that made it.
 ## Tests
 - **Two test cases were never in the repository.** tests/cases/truncated.raw and garbled.raw
   fell under .gitignore's `*.raw`, so in a clone the raw reader's tests passed on a missing file,
-  not on the faults the cases hold. Fix: .gitignore keeps tests/cases/*.raw, both files are
-  committed, and the test first asserts that the case exists and matches the reader's message
-  for that fault.
+  not on the faults the cases hold. Fix: both cases committed under a name that .gitignore does
+  not catch (truncated_raw.txt, garbled_raw.txt: the reader does not go by the ending), and the
+  test first asserts that the case exists and matches the reader's message for that fault.
 - **A [[goal]] on the model's noise difference could not be judged.** signoff's goals see only
   the rows' figures, and no row used model.vn_diff_pct ("this run measured no figure
   model.vn_diff_pct", clean-clone CI run of commit 35c9deb). Fix: a row of the project's own,

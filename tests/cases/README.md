@@ -4,9 +4,9 @@ Inputs written for the project's own tests (none taken from elsewhere):
 - garbled.dat: a wrdata file whose last value is text, which the reader must refuse.
 - ragged.dat: a wrdata file whose second row has fewer columns, which the reader must refuse.
 - swapped_scale.dat: a wrdata file with two samples out of time order, which the reader must refuse.
-- truncated.raw: an ngspice ASCII raw file that announces three points and holds two and a half,
+- truncated_raw.txt: an ngspice ASCII raw file that announces three points and holds two and a half,
   which the raw reader must refuse.
-- garbled.raw: an ngspice ASCII raw file whose last value is a word, which the raw reader must
+- garbled_raw.txt: an ngspice ASCII raw file whose last value is a word, which the raw reader must
   refuse.
 - netlist/tmctl.v, netlist/kit.spice: a gate-level isemo_tmctl in the form of the flow's routed
   netlist, and three cell headers in the form of the kit's SPICE file (one with a continuation
