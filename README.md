@@ -188,7 +188,8 @@ signoff/isemo.toml --readme README.md` after a whole run, and the datasheet's by
 ## What is still open
 
 signoff/pending lists every row not yet met, with its measured worst figure and its attempts;
-CI prints it. Open now, each with three or more recorded attempts in docs/failures.md: the noise
+CI prints it. Open now (figures from the CI run of the results table, extracted mirrors), each
+with three or more recorded attempts in docs/failures.md: the noise
 row (211.3 uV at tt, limit 200), the stability row (the input step overshoots 38-57%), tm_rout at
 ss_hot (-13.5%), and the excess phase (22.5 deg) and terr (1.74%) at the sf crossing (the NMOS
 shift); the flatness of Gm (review case C3-5, no row); and the two stretch rows, supply
