@@ -1,7 +1,8 @@
 # ISEMO: build, run and test. Tools needed on the machine: ngspice, the sky130A kit under
 # PDK_ROOT, and the sign-off command `signoff` (only its SIGNOFF PASS is signed off).
 #   make setup   Python packages (numpy, scipy, pytest, matplotlib)
-#   make main    the whole cell at typical: every bench once at tt, printing its figures
+#   make main    the whole cell at typical: every bench once at tt, printing its figures (first
+#                draws the mirrors and builds the test-mode logic that the benches simulate)
 #   make test    the project's tests, then `signoff run` whole on each configuration in signoff/
 
 PYTHON ?= python3
@@ -15,7 +16,7 @@ SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(CONFIGS))
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
 
-main:
+main: layout tmctl
 	@for b in $(BENCHES); do signoff sim signoff/isemo.toml $$b --corner tt || exit 1; done
 
 pytest:

@@ -8,9 +8,11 @@ ISEMO gm: Gm at 1 MHz and excess phase at 10 MHz, whole cell in its load
 * differential input, in uS at 1 MHz; phase_deg = the excess phase -arg(Gm) at 10 MHz of each
 * output (lag positive). vsd_tail_mv prints the V-I tail's source-drain voltage in mV at the
 * operating point (DR-1).
-* Flatness: |Gm| of each output from 1 to 100 MHz (100 points a decade) into gm_ac.dat, in uS;
-* the post command (isemo.measure flatness) prints gm_ratio_10m, _20m, _30m = |Gm(f)| / |Gm(1 MHz)|
-* and the peak up to 100 MHz, gm_peak_us at gm_peak_mhz, for OUTP then OUTN. No row judges them.
+* Flatness: |Gm| of each output from 1 to 100 MHz (100 points a decade) into gm_ac.dat, in uS.
+* gm_flat = the largest |Gm(f)| / |Gm(1 MHz)| over that sweep's points, OUTP then OUTN (row
+* gm_flat). The post command of signoff/isemo.toml (isemo.measure flatness) also prints
+* gm_ratio_10m, _20m, _30m = |Gm(f)| / |Gm(1 MHz)| and the peak up to 100 MHz, gm_peak_us at
+* gm_peak_mhz, for OUTP then OUTN (no row).
 * Bode plot (docs/plots/gm.png, isemo/plots.py): |Gm| in uS and the excess phase in degrees (lag
 * positive) of each output from 100 kHz to 100 MHz, 20 points a decade, into gm_bode.dat.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
@@ -63,6 +65,11 @@ ac dec 100 1meg 100meg
 let gmp = mag(i(vap)) * 1e6
 let gmn = mag(i(van)) * 1e6
 wrdata gm_ac.dat gmp gmn
+* the sweep's first point is 1 MHz
+let flp = vecmax(gmp) / gmp[0]
+let fln = vecmax(gmn) / gmn[0]
+echo "gm_flat = $&flp"
+echo "gm_flat = $&fln"
 ac dec 20 100k 100meg
 let bmp = mag(i(vap)) * 1e6
 let bpp = -180 / pi * cph(i(vap))

@@ -4,16 +4,20 @@ ISEMO rout: output resistance of each output, NMOS and PMOS mirrors in parallel,
 * ==================================================================================================
 * Test mode (TM high, RST_N high): the tester forces ITA = ITB = 20 uA into the NMOS mirror
 * inputs, so every mirror runs at 20 uA, and PADP/PADN reach the internal outputs OP/ON (where
-* NMOS_B out1 and PMOS_A out, and NMOS_A out1 and PMOS_B out, sit in parallel). Each pad in
-* turn is forced to 0.5, 0.85 and 1.2 V with 1 V ac while the other stays at 0.85 V with no ac
-* (each output's own resistance, 1/y11); rout_mohm = 1/Re(I(pad)) at 10 Hz (the real part, so
-* the output capacitance does not count), in MOhm (6 values).
-* rout_dm_mohm: both pads driven in antiphase at 0.85 V (the differential use in the filter,
-* where OUT2's cascode, sharing K with OUT1 of the other output, couples the two outputs).
-* rout_op_mohm: each output alone at OUTP/OUTN in normal mode at the cell's own bias, 0.85 V
-* (a separate DUT instance in this deck).
-* Each pad reading is also written to rout_padp_V.dat and rout_padn_V.dat (V = 0.5, 0.85, 1.2) for
-* the datasheet's plot (isemo/plots.py).
+* NMOS_B out1 and PMOS_A out, and NMOS_A out1 and PMOS_B out, sit in parallel). Each output's
+* resistance is its own conductance's inverse, R = 1/Re(I/V) with I the current into the pad,
+* read at 10 Hz (the real part, so the output capacitance does not count), in MOhm, signed: a
+* negative conductance prints a negative resistance, which the row fails.
+*  - single-ended (6 values): each pad in turn forced to 0.5, 0.85 and 1.2 V with 1 V ac while
+*    the other stays at 0.85 V with no ac (1/y11);
+*  - antiphase (10 values): both pads driven, PADP with ac 1 and PADN with ac 1 at 180 deg, as
+*    the filter drives them, at (PADP, PADN) = (0.5, 1.2), (1.2, 0.5), (0.5, 0.5), (0.85, 0.85)
+*    and (1.2, 1.2) V, both pads' readings (1/(y11 - y12) and 1/(y22 - y21)): OUT2's cascode,
+*    sharing K with OUT1 of the other output, couples the two outputs.
+* All 16 print as rout_mohm. rout_op_mohm: each output alone at OUTP/OUTN in normal mode at the
+* cell's own bias, 0.85 V (a separate DUT instance in this deck).
+* Each single-ended pad reading is also written to rout_padp_V.dat and rout_padn_V.dat
+* (V = 0.5, 0.85, 1.2) for the datasheet's plot (isemo/plots.py).
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/isemo.spice
 .include isemo_load.spice
@@ -59,12 +63,12 @@ save i(vpadp) i(vpadn) i(vo2p) i(vo2n)
 foreach vpad 0.5 0.85 1.2
   alter vpadp dc = $vpad
   ac lin 1 10 10
-  let rp = 1 / abs(real(i(vpadp))) / 1e6
+  let rp = -1 / real(i(vpadp)) / 1e6
   echo "rout_mohm = $&rp"
   wrdata rout_padp_{$vpad}.dat rp
 end
 ac lin 1 10 10
-let rop = 1 / abs(real(i(vo2p))) / 1e6
+let rop = -1 / real(i(vo2p)) / 1e6
 echo "rout_op_mohm = $&rop"
 * PADN driven, PADP held
 alter vpadp dc = 0.85
@@ -75,19 +79,30 @@ alter vo2n ac = 1
 foreach vpad 0.5 0.85 1.2
   alter vpadn dc = $vpad
   ac lin 1 10 10
-  let rn = 1 / abs(real(i(vpadn))) / 1e6
+  let rn = -1 / real(i(vpadn)) / 1e6
   echo "rout_mohm = $&rn"
   wrdata rout_padn_{$vpad}.dat rn
 end
 ac lin 1 10 10
-let ron = 1 / abs(real(i(vo2n))) / 1e6
+let ron = -1 / real(i(vo2n)) / 1e6
 echo "rout_op_mohm = $&ron"
-* both pads in antiphase at 0.85 V
-alter vpadn dc = 0.85
+* both pads in antiphase: PADP at +1 V ac, PADN at -1 V ac, so each pad's conductance is
+* -Re(I(vpadp))/1 and -Re(I(vpadn))/(-1)
 alter vpadp ac = 1
 alter @vpadn[acphase] = 180
-ac lin 1 10 10
-let rdm = 1 / abs(real(i(vpadp))) / 1e6
-echo "rout_dm_mohm = $&rdm"
+set vps = ( 0.5 1.2 0.5 0.85 1.2 )
+set vns = ( 1.2 0.5 0.5 0.85 1.2 )
+foreach k 1 2 3 4 5
+  set vp = $vps[$k]
+  set vn = $vns[$k]
+  alter vpadp dc = $vp
+  alter vpadn dc = $vn
+  ac lin 1 10 10
+  let rap = -1 / real(i(vpadp)) / 1e6
+  let ran = 1 / real(i(vpadn)) / 1e6
+  echo "antiphase (PADP, PADN) = ($vp, $vn) V: PADP, then PADN"
+  echo "rout_mohm = $&rap"
+  echo "rout_mohm = $&ran"
+end
 .endc
 .end

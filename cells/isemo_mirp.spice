@@ -186,18 +186,16 @@ xrpc0 nd p vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40
 xrnd nd nd vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * --- damping current of the followers ---------------------------------------------------------
-* The D1-G1 loop's damping goes as sqrt(gm(A) / gm1) at a given C on D1 and C_G1: 7 sinks of
-* W 1.25 L 2 on nd (~2.5 uA each, ~17 uA) load A at n1, below R1 (no change of the R1 drop),
-* and 1 on nx1 for A' (1/7, same density). The current is fixed, not a copy of I(IN): a tracking
-* one lags the input step at b and moves VGS(A) against it.
+* The D1-G1 loop's damping goes as sqrt(gm(A) / gm1) at a given C on D1 and C_G1: 4 sinks of
+* W 1.25 L 2 on nd (~2.5 uA each, ~10 uA) load A at n1, below R1 (no change of the R1 drop),
+* and one of W 0.71 on nx1 for A' (1/7 of the four, same density). With the Zobel on IN, more
+* sinks buy < 1 deg of margin. The current is fixed, not a copy of I(IN): a tracking one lags
+* the input step at b and moves VGS(A) against it.
 xsan0 n1 nd sws vss sky130_fd_pr__nfet_01v8 w=1.25 l=2 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 xsan1 n1 nd sws vss sky130_fd_pr__nfet_01v8 w=1.25 l=2 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 xsan2 n1 nd sws vss sky130_fd_pr__nfet_01v8 w=1.25 l=2 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 xsan3 n1 nd sws vss sky130_fd_pr__nfet_01v8 w=1.25 l=2 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-xsan4 n1 nd sws vss sky130_fd_pr__nfet_01v8 w=1.25 l=2 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-xsan5 n1 nd sws vss sky130_fd_pr__nfet_01v8 w=1.25 l=2 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-xsan6 n1 nd sws vss sky130_fd_pr__nfet_01v8 w=1.25 l=2 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-xsanx0 nx1 nd swx vss sky130_fd_pr__nfet_01v8 w=1.25 l=2 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xsanx0 nx1 nd swx vss sky130_fd_pr__nfet_01v8 w=0.71 l=2 ad=0.2059 as=0.2059 pd=2 ps=2
 
 * --- start-up (DR-3) ---------------------------------------------------------------------
 * Detector: 8 U at b (Iin/8 when running, 250 nA at 2 uA) against a ~50 nA pull-up from a
@@ -240,6 +238,14 @@ xfl2b fl2 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd
 * 19.5 x 19.5 um: K-loop phase margin 83.9 deg at tt, 84.6 deg on ss_cold (stab bench,
 * stab_loops, schematic).
 xck k vdd sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5
+
+* --- D1-G1 loop: Zobel on IN -------------------------------------------------------------------
+* IN is a high-impedance node (the NMOS mirror's M3' drains and M1's), so the loop crosses over at
+* gm1/C_IN, near the follower's pole at G1: 21-38 deg at 2-50 uA (mirror chain alone, tt,
+* schematic). Cdp (7 x 7 um, ~0.1 pF) with Rzp (l 12, ~12 kOhm) in series, to VDD, sets a
+* floor on C_IN and damps it: 64-73 deg on tt, ss_hot, ss_cold and ff_hot, 2-50 uA.
+xcdp in zp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xrzp zp vdd vss sky130_fd_pr__res_high_po_0p35 l=12
 
 * --- VBN line load ---------------------------------------------------------------------------
 * 0.25 pF MIM from VBN to VSS: the load of the VBN line that the bias start-up is timed with

@@ -96,12 +96,12 @@ xmt7 SC VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=
 xmt8 SC VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * C_lead across R_deg: its zero 1/(2 pi R_deg C_lead) gives lead at 10 MHz (the pole sits
-* (1 + gm1*R_deg/2) times higher). 18 x 18 um (about 0.65 pF): zero near 24 MHz with the 10.1 kOhm
-* R_deg. It takes back about 10 degrees of the mirrors' lag at 10 MHz, the plan's limit for
-* C_lead; excess phase 7.5 deg at tt, 7.2 at ss_cold, 9.9 at ss_hot, 9.0 at ff_hot (gm bench,
-* schematic). The price: |Gm| rises to 1.06x at 10 MHz and 1.49x at 30 MHz (tt), and the output's
-* step overshoot for a 5 ns input edge is 48% (stab bench, tt; 41% on the other output).
-xclead SP SN sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+* (1 + gm1*R_deg/2) times higher). 24 x 24 um (about 1.15 pF): zero near 14 MHz with the 10.1 kOhm
+* R_deg. It takes back the lag of the damped mirrors (their Zobels hold every D1-G1 loop at 60 deg
+* or more, at a crossover of 40-90 MHz): excess phase ~6 deg at tt and ~10 at ss_hot (gm bench,
+* schematic, both mirrors reworked). The price is |Gm|'s rise over its 1 MHz value, ~1.55x near
+* 25-30 MHz: the open gm_flat row (docs/failures.md).
+xclead SP SN sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 
 * HD3 copy: MA1 (gate GP) drains into DA and MA2 (gate GN) into DB, the opposite sides to M1 and
 * M2, so the copy subtracts 2 I_a tanh(v/2nUT) from the pair's output. With no degeneration its

@@ -8,6 +8,7 @@ bench's post command runs this module, which reads the file and prints figures a
     python3 -m isemo.measure thd FILE --f0 1e6 [--periods 4] [--name thd_db]
     python3 -m isemo.measure settle FILE --t0 10e-6 [--tol 0.02 | --band 0.4e-6] [--name t_settle_us]
     python3 -m isemo.measure overshoot FILE --t0 3e-6 [--name overshoot_pct]
+    python3 -m isemo.measure ring FILE --t0 3e-6 [--name overshoot_pct]
     python3 -m isemo.measure flatness FILE --ref 1e6 --at 10e6 20e6 30e6 --to 100e6 [--name gm]
     python3 -m isemo.measure noise-split FILE.raw --band 1e3 30e6 [--name noise_pct]
     python3 -m isemo.measure loop FILE_V FILE_I [--name LOOP]
@@ -192,6 +193,34 @@ def overshoot_pct(t, y, t0):
     after = y[~before]
     beyond = np.max((after - final) * np.sign(step))
     return float(max(beyond, 0.0) / abs(step) * 100)
+
+
+def ring_pct(t, y, t0):
+    """Overshoot of a regulated node after a disturbance at t0, in percent: how far it passes its
+    settled value, on the far side, after its largest excursion from it, in percent of that
+    excursion.
+
+    The settled value is the last sample. A loop that recovers without passing it gives 0; an
+    underdamped one gives the ratio of its second extreme to its first, which for a second-order
+    loop is the overshoot that the same loop gives on a step of its own. The node must have
+    settled: its largest excursion in the first half of the record after t0, and its last tenth
+    within 2% of that excursion.
+    """
+    before = t < t0
+    if not np.any(before) or np.all(before):
+        raise MeasureError(f"t0 = {t0:.4g} s is not inside the record")
+    after_t, deviation = t[~before], y[~before] - y[-1]
+    k = int(np.argmax(np.abs(deviation)))
+    first = deviation[k]
+    if first == 0:
+        raise MeasureError("the node did not move: no excursion to judge")
+    if after_t[k] - t0 > (t[-1] - t0) / 2:
+        raise MeasureError(f"the largest excursion comes at {after_t[k]:.4g} s, late in the record: the node has not settled")
+    tail = deviation[after_t >= t[-1] - (t[-1] - t0) / 10]
+    if np.ptp(tail) > 0.02 * abs(first):
+        raise MeasureError(f"the last tenth of the record still moves by {np.ptp(tail) / abs(first):.1%} of the largest excursion: the node has not settled")
+    beyond = float(np.max(-np.sign(first) * deviation[k:]))
+    return beyond / abs(first) * 100 if beyond > 0 else 0.0
 
 
 # --- Frequency responses ------------------------------------------------------------------
@@ -404,6 +433,10 @@ def main(argv=None):
     p.add_argument("file")
     p.add_argument("--t0", type=float, required=True)
     p.add_argument("--name", default="overshoot_pct")
+    p = sub.add_parser("ring", help="overshoot of each value column past its settled value after a disturbance, in percent of its largest excursion")
+    p.add_argument("file")
+    p.add_argument("--t0", type=float, required=True)
+    p.add_argument("--name", default="overshoot_pct")
     p = sub.add_parser("flatness", help="|y| at frequencies over its value at a reference, and its peak")
     p.add_argument("file")
     p.add_argument("--ref", type=float, required=True, help="reference frequency, Hz")
@@ -452,6 +485,9 @@ def main(argv=None):
             for y in signals:
                 print(f"{args.name} = {thd_db(t, y, args.f0, args.periods):.4f}")
                 print(f"hd3_db = {hd_db(t, y, args.f0, 3, args.periods):.4f}")
+        elif args.what == "ring":
+            for y in columns.T:
+                print(f"{args.name} = {ring_pct(t, y, args.t0):.4f}")
         elif args.what == "settle":
             for y in columns.T:
                 print(f"{args.name} = {settle_time(t, y, args.t0, args.tol, band=args.band) * 1e6:.4f}")

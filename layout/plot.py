@@ -10,6 +10,7 @@ import klayout.lay as lay
 
 # layer: (colour, dither pattern index, drawn over the layers before it)
 STYLE = [
+    ((64, 18), 0xc8a2c8, 5),   # dnwell (isolated p-wells)
     ((64, 20), 0x8fbc8f, 5),   # nwell
     ((65, 20), 0x2e8b57, 1),   # diff
     ((65, 44), 0x6b8e23, 1),   # tap

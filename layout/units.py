@@ -5,8 +5,10 @@ brings its terminals out as pins on met1: source and drain contacts upwards, gat
 under the diffusion) and bottom resistor heads downwards. Each pin's met1 strap ends on its net's
 horizontal met2 track in the channel above (up) or below (down) its row; a net that has tracks in
 more than one channel gets one vertical met3 spine that joins them. A MIM's plates come out as
-met3 (bottom) and met4 (top) tails that start their net's spine. Sizes and nets are read from the
-schematic (read_cell), so a resize there redraws with no edit here.
+met3 (bottom) and met4 (top) tails that start their net's spine; MIMs may stack beside taller
+elements (MimStack), and no other spine crosses their plates. nfets whose bulk is their source
+sit in isolated p-wells over a deep n-well (Iso). Sizes and nets are read from the schematic
+(read_cell), so a resize there redraws with no edit here.
 
 All geometry is in integer nm on the 5 nm grid; rule figures beside each size.
 """
@@ -19,7 +21,7 @@ LAYERS = {
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
     "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "nsdm": (93, 44),
     "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44), "rpm": (86, 20), "polyres": (66, 13),
-    "capm": (89, 44), "label": (68, 5),
+    "capm": (89, 44), "label": (68, 5), "dnwell": (64, 18),
 }
 
 # --- rule figures used (nm) ---------------------------------------------------------------------
@@ -130,15 +132,16 @@ class Strip:
     kind 'n' or 'p', lvt for nfet_01v8_lvt; w the diffusion height (finger width), l gate length.
     Every column is contacted (licons along it, li, met1 from its upper end)."""
 
-    def __init__(self, kind, lvt, w, l, cols, gates, bulk, name=""):
+    def __init__(self, kind, lvt, w, l, cols, gates, bulk, name="", wide=False):
         assert len(cols) == len(gates) + 1
         self.kind, self.lvt, self.w, self.l, self.cols, self.gates = kind, lvt, w, l, cols, gates
         self.bulk, self.name = bulk, name
         x, self.col_x, self.gate_x, self.licon_x = 0, [], [], []
         for i, net in enumerate(cols):
             # a contact on a supply net keeps SUPPLY_GAP from the gates beside it: its li runs
-            # the finger's width, and at 60 nm its coupling to the gate was 0.07 fF/um a side
-            g = SUPPLY_GAP if net in SUPPLIES else 60
+            # the finger's width, and at 60 nm its coupling to the gate was 0.07 fF/um a side;
+            # wide: every column does (a matched finger has its dummy's shape)
+            g = SUPPLY_GAP if net in SUPPLIES or wide else 60
             lg, rg = (g if i > 0 else 60), (g if i < len(gates) else 60)
             width = lg + CUT + rg
             if 0 < i < len(gates) and gates[i - 1] != gates[i]:
@@ -286,6 +289,7 @@ class Mim:
         self.width = w + 400
         self.ylo, self.yhi = -2200, l + 400
         self.bulk = None
+        self.plates = [(0, self.width)]
 
     def draw(self, c, ox, oy):
         w, l = self.w, self.l
@@ -299,6 +303,104 @@ class Mim:
         c.cut("via3", xt, oy - 1800, 200)
         c.box("met3", xt - 200, oy - 1800 - 200, xt + 200, oy - 1800 + 200)
         return [Pin(self.bottom, xb, oy, "m3"), Pin(self.top, xt, oy - 1800, "m4")]
+
+
+class Iso:
+    """nfets in isolated p-wells over one deep n-well: islands [(net, devices)], each a p-well hole
+    in an n-well ring tied to supply, its p-well tapped to net (the devices' source and bulk).
+    Every strip (two fingers on a shared drain, or one) has a p-tap as tall as its diffusion on
+    either side: Magic's LU.2.1 reaches only 1.68 um from a p-tap contact in a deep n-well (2 x
+    840 nm grown from the licons). Islands are apart by an n-well bar.
+    Figures: n-well over the deep n-well's edge 400 outside and 1030 inside (nwell.5a, nwell.6),
+    deep n-well at least 3 um wide (dnwell.2), n-diffusion 340 and p-tap 130 from n-well (400
+    here), one n-tap in the ring (nwell.4). Other n-wells keep 4.5 um from the deep n-well
+    (nwell.7): build() spaces the rows so."""
+
+    GAP = 600          # p-tap to diffusion (as GAP_SAME)
+    EDGE = 400         # diffusion or tap to the n-well of the ring or a bar
+    BAR = 840          # n-well bar between islands (nwell.1)
+    OUT, IN = 400, 1030  # n-well over the deep n-well's edge, outside and inside
+
+    def __init__(self, islands, supply="vdd", name="iso"):
+        """islands: [(p-well net, [devices])]: each device's bulk and source on that net."""
+        self.supply, self.name, self.bulk = supply, name, None
+        reach = 2 * 840 - (410 - 290) - self.GAP      # into the diffusion from the tap's licons
+        self.islands = []
+        for net, devs in islands:
+            for d in devs:
+                if d.nets[2] != net or d.nets[3] != net:
+                    raise SystemExit(f"{d.name}: source {d.nets[2]}, bulk {d.nets[3]}: not the p-well net {net}")
+            strips = parallel(devs, max_len=2000)          # two fingers on a shared drain where they can
+            if any(s.width > 2 * reach for s in strips):
+                strips = [st for d in devs for st in parallel([d], max_len=0)]
+            for st in strips:
+                if st.width > 2 * reach:
+                    raise SystemExit(f"{st.name}: {st.width} nm of diffusion between two p-taps, over "
+                                     f"{2 * reach} (LU.2.1 in a deep n-well)")
+            self.islands.append((net, strips))
+        self.h = max(st.w for _, strips in self.islands for st in strips)
+        ring = self.OUT + self.IN + self.EDGE
+        x, self.place, self.holes = ring, [], []
+        for k, (net, strips) in enumerate(self.islands):
+            if k:
+                x += 2 * self.EDGE + self.BAR
+            x0 = x
+            els = [Tap("ptap", net, self.h)]
+            for s in strips:
+                els += [s, Tap("ptap", net, self.h)]
+            for i, e in enumerate(els):
+                if i:
+                    x += self.GAP
+                self.place.append((e, x))
+                x += e.width
+            self.holes.append((x0 - self.EDGE, x + self.EDGE))
+        self.width = x + ring
+        self.dnw = (-self.EDGE - self.IN, self.h + self.EDGE + self.IN)     # deep n-well, y
+        self.nw = (self.dnw[0] - self.OUT, self.dnw[1] + self.OUT)           # ring, y
+        self.ylo, self.yhi = self.nw
+
+    def draw(self, c, ox, oy):
+        pins = []
+        for e, x in self.place:
+            pins += e.draw(c, ox + x, oy)
+        W = self.width
+        c.box("dnwell", ox + self.OUT, oy + self.dnw[0], ox + W - self.OUT, oy + self.dnw[1])
+        ring = db.Region(db.Box(ox, oy + self.nw[0], ox + W, oy + self.nw[1]))
+        for x1, x2 in self.holes:
+            ring -= db.Region(db.Box(ox + x1, oy - self.EDGE, ox + x2, oy + self.h + self.EDGE))
+        c.regions["nwell"].insert(ring)
+        # the ring's n-tap in its left side, brought up on met1
+        t = Tap("ntap", self.supply, min(self.h, 2000))
+        pins += t.draw(c, ox + (self.OUT + self.IN + self.EDGE - 410) // 2 // 5 * 5, oy + (self.h - t.h) // 2 // 5 * 5)
+        return pins
+
+
+class MimStack:
+    """MIMs one above the other, bottom first, in a row of taller elements (resistors). Each MIM
+    sits right of those below it far enough that its two tails (met3 spines, straight down) pass
+    1.6 um clear of their capm (capm.2b), and 3.4 um above the plate below it, so that its via3
+    pad (1.8 um under its plate) keeps 1.6 um from that one's capm. build() keeps every other
+    spine that crosses the row 1.6 um clear of the plates."""
+
+    def __init__(self, mims, name="mims"):
+        self.mims, self.name, self.bulk = mims, name, None
+        self.at, edge, y = [], 0, 0
+        for k, m in enumerate(mims):
+            # lower tail at the plate's centre - 1000: SPINE / 2 + 1400 past every plate below
+            x = 0 if not k else max(0, edge + 1400 + SPINE // 2 + 1000 - snap(m.width / 2))
+            self.at.append((x, y))
+            edge = max(edge, x + m.width)
+            y += m.l + 400 + 3400
+        self.width = edge
+        self.ylo = -2200
+        self.yhi = max(y0 + m.yhi for m, (x0, y0) in zip(mims, self.at))
+        self.plates = [(x0, x0 + m.width) for m, (x0, y0) in zip(mims, self.at)]
+
+    def draw(self, c, ox, oy):
+        pins = []
+        for m, (x0, y0) in zip(self.mims, self.at):
+            pins += m.draw(c, ox + x0, oy + y0)
+        return pins
 
 
 # --- building MOS elements from the schematic ----------------------------------------------------
@@ -321,10 +423,125 @@ def unit(dev, nf=1, flip=False):
     return Strip(kind, lvt, dev.w // nf, dev.l, cols, [g] * nf, b, dev.name)
 
 
-def dummy(dev, net):
-    """A unit like dev with gate, source, drain and bulk on one net (netgen drops it)."""
+def dummy(dev, net, w=None):
+    """A unit like dev (w wide, default dev's) with gate, source, drain and bulk on one net
+    (netgen drops it)."""
     kind, lvt = mos_kind(dev)
-    return Strip(kind, lvt, dev.w, dev.l, [net, net], [net], net, dev.name + "_dummy")
+    return Strip(kind, lvt, w or dev.w, dev.l, [net, net], [net], net, dev.name + "_dummy")
+
+
+def part(dev, split=1, flip=False):
+    """One finger of w/split of a schematic MOS (split of them, drawn apart, make the device; LVS
+    merges them back). Every column keeps SUPPLY_GAP from the gate, so a finger has its dummy's
+    shape. Source on the left, drain on the right; flip turns it over."""
+    kind, lvt = mos_kind(dev)
+    d, g, s, b = dev.nets
+    if dev.w % (5 * split):
+        raise ValueError(f"{dev.name}: w {dev.w} nm does not split into {split} on the grid")
+    return Strip(kind, lvt, dev.w // split, dev.l, [d, s] if flip else [s, d], [g], b, dev.name, wide=True)
+
+
+def centroid_array(name, plan, groups, net, tap_kind, split=2):
+    """A two-dimensional common-centroid array of matched units from a text map.
+
+    plan: the map's rows, top first, one letter a finger, '.' a dummy finger, '|' a tap column, as
+        "2 p | 1 1 | p 2"; groups: {letter: [devices]}, all of one model, w and l.
+    split 2: each device is two half-width fingers at places point-symmetric about the array's
+        centre, so that every device, and so every group, has its centroid there.
+    split 1: each device is one whole-width finger; a group's places are point-symmetric about
+        the centre as a set (its centroid is there), and a group of one device has its mirrored
+        place held by another group of one (the two share their centroid at the centre).
+    Either way a linear gradient in x or y cancels between the groups. Every row holds the same
+    sequence of fingers and taps, with a dummy and a tap at each end and a row of dummies above
+    and below, so every finger has the same neighbours: a finger on one side, a tap on the other,
+    a finger row above and below, all at one pitch (the rows are a band that build() spaces
+    evenly). A finger before a tap column is turned over, so that each finger has its source at
+    a tap and its drain towards its neighbour.
+    Returns the rows, bottom first, and {(row from the top, finger column): device}."""
+    grid = [line.split() for line in plan]
+    cols = [[k for k, t in enumerate(row) if t != "|"] for row in grid]
+    pattern = ["|" if t == "|" else "f" for t in grid[0]]
+    if any(["|" if t == "|" else "f" for t in row] != pattern for row in grid):
+        raise SystemExit(f"{name}: every row of the array map needs the same fingers and taps")
+    R, C = len(grid), len(cols[0])
+    letter = {(r, c): grid[r][cols[r][c]] for r in range(R) for c in range(C)}
+    if set(letter.values()) - {"."} != set(groups):
+        raise SystemExit(f"{name}: the map's letters {sorted(set(letter.values()) - {'.'})} are not the groups "
+                         f"{sorted(groups)}")
+    every = [d for devs in groups.values() for d in devs]
+    sizes = {(d.model, d.w, d.l) for d in every}
+    if len(sizes) != 1:
+        raise SystemExit(f"{name}: the matched units differ in model or size: {sorted(sizes)}")
+    cr, cc = (R - 1) / 2, (C - 1) / 2
+    twin = lambda p: (R - 1 - p[0], C - 1 - p[1])
+    where = {}
+    for ch, devs in groups.items():
+        spots = sorted((p for p in letter if letter[p] == ch),
+                       key=lambda p: ((p[0] - cr) ** 2 + (p[1] - cc) ** 2, p))
+        if len(spots) != split * len(devs):
+            raise SystemExit(f"{name}: {len(devs)} devices of group {ch} need {split * len(devs)} fingers in "
+                             f"the map, which has {len(spots)}")
+        devs = sorted(devs, key=lambda d: d.name)
+        if split == 2:
+            for p in spots:
+                if letter[twin(p)] != ch:
+                    raise SystemExit(f"{name}: {ch} at row {p[0]} column {p[1]} has no twin at the mirrored place")
+            for dev, p in zip(devs, [p for p in spots if p < twin(p)]):
+                where[p] = where[twin(p)] = dev
+        elif split == 1:
+            for p in spots:
+                other = letter[twin(p)]
+                if other != ch and not (len(devs) == 1 and other != "." and len(groups[other]) == 1):
+                    raise SystemExit(f"{name}: {ch} at row {p[0]} column {p[1]} has {other} at the mirrored place")
+            for dev, p in zip(devs, spots):
+                where[p] = dev
+        else:
+            raise ValueError(f"{name}: split {split} (1 or 2)")
+    first = [k for k, t in enumerate(grid[0]) if t != "|"]
+    # a finger whose right neighbour in the map is a tap column (or the end) is turned over
+    flips = [k + 1 == len(grid[0]) or grid[0][k + 1] == "|" for k in first]
+    proto = every[0]
+    fw = proto.w // split
+    tap = lambda: Tap(tap_kind, net, fw)
+    finger = lambda p, flip: dummy(proto, net, fw) if letter[p] == "." else part(where[p], split, flip)
+
+    def row(els, rname):
+        seq, it = [], iter(els)
+        for t in pattern:
+            seq.append(tap() if t == "|" else next(it))
+        r = Row([dummy(proto, net, fw), tap()] + seq + [tap(), dummy(proto, net, fw)], rname, taps=False)
+        r.band = name
+        return r
+
+    rows = [row([dummy(proto, net, fw) for _ in range(C)], f"{name}_dummies")]
+    for r in reversed(range(R)):
+        rows.append(row([finger((r, c), flips[c]) for c in range(C)], f"{name}{R - r}"))
+    rows.append(row([dummy(proto, net, fw) for _ in range(C)], f"{name}_dummies"))
+    # the centroid of every group (with split 1, of every group of more than one) at the centre
+    # (map units; the band keeps the pitch even)
+    for ch in groups:
+        if split == 1 and len(groups[ch]) == 1:
+            continue
+        spots = [p for p in letter if letter[p] == ch]
+        if sum(p[0] - cr for p in spots) != 0 or sum(p[1] - cc for p in spots) != 0:
+            raise SystemExit(f"{name}: the centroid of {ch} is off the centre")
+    return rows, where
+
+
+def array_map(plan, where):
+    """The map with each finger's device name, top row first (for a report of the array)."""
+    grid = [line.split() for line in plan]
+    out = []
+    for r, row in enumerate(grid):
+        c, words = 0, []
+        for t in row:
+            if t == "|":
+                words.append("|")
+            else:
+                words.append(where[(r, c)].name if (r, c) in where else "dummy")
+                c += 1
+        out.append(" ".join(f"{w:6}" for w in ["dummy", "|"] + words + ["|", "dummy"]))
+    return out
 
 
 # --- rows ---------------------------------------------------------------------------------------------
@@ -353,9 +570,16 @@ def domain(el):
 
 
 def gap(p, e):
+    if isinstance(e, Iso) or isinstance(p, Iso):
+        other = p if isinstance(e, Iso) else e
+        if isinstance(other, (Mim, MimStack)):
+            return 4000
+        if well_of(other) is not None:
+            return 4500 - Iso.OUT + 180          # nwell.7, the other n-well 180 past its diffusion
+        return GAP_SAME if isinstance(other, (Strip, Tap)) else 1500
     if isinstance(e, Res) and isinstance(p, Res):
         return GAP_RES
-    if isinstance(e, Mim) or isinstance(p, Mim):
+    if isinstance(e, (Mim, MimStack)) or isinstance(p, (Mim, MimStack)):
         return 4000
     if isinstance(e, Res) or isinstance(p, Res):
         return 1500
@@ -396,7 +620,8 @@ class Row:
             dom = domain(e)
             if taps and dom is not None and not isinstance(e, Tap):
                 fresh = dom[0] == "n" and (not out or domain(out[-1]) != dom)
-                if fresh or dom not in last or x + gap(out[-1], e) + e.width - last[dom] > LU:
+                after_tap = bool(out) and isinstance(out[-1], Tap) and domain(out[-1]) == dom   # one tap, both sides
+                if fresh or dom not in last or (x + gap(out[-1], e) + e.width - last[dom] > LU and not after_tap):
                     put(tap(dom))
             put(e)
             if taps and dom is not None and e.width > LU // 2 and not isinstance(e, Tap):
@@ -406,6 +631,11 @@ class Row:
         self.elements, self.xs, self.width = out, xs, x
         self.ylo = min(e.ylo for e in out)
         self.yhi = max(e.yhi for e in out)
+        # n-well and deep n-well extents over the row's base line (build() keeps them 4.5 um apart)
+        wells = [(-180, max(getattr(e, "w", 0), getattr(e, "h", 0), 500) + 180) for e in out if well_of(e)]
+        self.nw = (min(a for a, b in wells), max(b for a, b in wells)) if wells else None
+        isos = [e.dnw for e in out if isinstance(e, Iso)]
+        self.dnw = (min(a for a, b in isos), max(b for a, b in isos)) if isos else None
 
 
 # --- assembly and routing -------------------------------------------------------------------------
@@ -454,9 +684,17 @@ def build(name, rows, ports, out, row_gap=1500):
             nets_in.setdefault(p.net, {}).setdefault(ch, []).append(p.x)
     for net, x, ri, ay in anchors:
         nets_in.setdefault(net, {})
+        if any(ch > 2 * ri for ch in nets_in[net]):
+            nets_in[net].setdefault(2 * ri, [])   # a track under the anchor's row joins it to a spine up
     # spines: a net on tracks in two or more channels, or with an anchor
     spines, taken = {}, []          # net -> [(x, ch_lo, ch_hi)]
+    # MIM plates (met3) in a row: no spine crosses that row within 1.6 um of one (capm.2b)
+    blocked = [(ri, ox + x + b1 - 1600 - SPINE // 2, ox + x + b2 + 1600 + SPINE // 2)
+               for ri, (r, (ox, _)) in enumerate(zip(rows, rowpins))
+               for e, x in zip(r.elements, r.xs) for b1, b2 in getattr(e, "plates", [])]
     def free(x, lo, hi):
+        if any(lo <= 2 * ri and hi >= 2 * ri + 1 and b1 < x < b2 for ri, b1, b2 in blocked):
+            return False
         return all(abs(x - tx) >= SPINE_PITCH or hi < tlo or lo > thi for tx, tlo, thi in taken)
     for net, x, ri, ay in sorted(anchors, key=lambda a: a[1]):
         chans = list(nets_in[net])
@@ -468,8 +706,10 @@ def build(name, rows, ports, out, row_gap=1500):
     order = sorted(nets_in, key=lambda n: -(max(nets_in[n] or [0]) - min(nets_in[n] or [0])))
     for net in order:
         chans = nets_in[net]
-        if net in spines or len(chans) < 2:
+        if len(chans) < 2 and net not in spines:
             continue
+        if net in spines and all(any(lo <= ch <= hi for _, lo, hi in spines[net]) for ch in chans):
+            continue                  # the anchors' spines (MIM tails, downwards) reach every track
         xs = sorted(x for v in chans.values() for x in v)
         want = snap(xs[len(xs) // 2] / 100) * 100
         lo, hi = min(chans), max(chans)
@@ -479,7 +719,7 @@ def build(name, rows, ports, out, row_gap=1500):
                 break
         else:
             raise SystemExit(f"{name}: no room for the spine of {net}")
-        spines[net] = [(x, lo, hi)]
+        spines.setdefault(net, []).append((x, lo, hi))
         taken.append((x, lo, hi))
     # tracks of each channel
     chan_tracks = {}
@@ -493,16 +733,32 @@ def build(name, rows, ports, out, row_gap=1500):
                 continue                  # a lone pin: nothing to join in this channel
             intervals.append((net, min(xs) - 200, max(xs) + 200))
         chan_tracks[ch] = (_pack(intervals), intervals)
+    # a band (rows with the same band name, one above the other) keeps one pitch: the gap between
+    # two of its rows gets as many tracks as the fullest such gap, the spare ones on top of the
+    # lower row's channel
+    spare = {}
+    band = [getattr(r, "band", None) for r in rows]
+    gaps = [ri for ri in range(len(rows) - 1) if band[ri] and band[ri] == band[ri + 1]]
+    for name_ in set(band[ri] for ri in gaps):
+        mine = [ri for ri in gaps if band[ri] == name_]
+        need = {ri: chan_tracks[2 * ri + 1][0][1] + chan_tracks[2 * ri + 2][0][1] for ri in mine}
+        for ri in mine:
+            spare[2 * ri + 1] = max(need.values()) - need[ri]
     # vertical positions
     y, base, chan_y, prev_top = 0, [], {}, None
     def channel(ch, y):
         (tracks, n), _ = chan_tracks[ch]
         chan_y[ch] = y + 300
-        return y + 300 + n * PITCH + 300
+        return y + 300 + (n + spare.get(ch, 0)) * PITCH + 300
     for ri, r in enumerate(rows):
         y = channel(2 * ri, y) - r.ylo
         if prev_top is not None:
             y = max(y, prev_top + row_gap - r.ylo)
+            p = rows[ri - 1]
+            for lower, upper in ((getattr(p, "nw", None), getattr(r, "dnw", None)),
+                                 (getattr(p, "dnw", None), getattr(r, "nw", None))):
+                if lower and upper:                      # nwell.7: 4.5 um from a deep n-well
+                    y = max(y, base[-1] + lower[1] + 4500 - upper[0])
         base.append(y)
         prev_top = y + r.yhi
         y = channel(2 * ri + 1, prev_top)
@@ -712,14 +968,16 @@ def pairs(*groups):
 
 def finish(cell, rows, devs, mims, ports, gds, width):
     """The last rows and the GDS: every device that no row took (a new one is still drawn), then
-    the MIMs (those named in mims first) in a row of their own on top; prints the cell's size."""
+    the MIMs (those named in mims first, and any that no row took) in a row of their own on top;
+    prints the cell's size."""
     import os
     rest = devs.rest()
     mims = list(mims) + [d for d in rest if d.kind.startswith("cap_mim")]
     rest = [d for d in rest if not d.kind.startswith("cap_mim")]
     if rest:
         rows += rows_of([element(d) for d in rest], width)
-    rows.append(Row([element(d) for d in mims], "mim"))
+    if mims:
+        rows.append(Row([element(d) for d in mims], "mim"))
     os.makedirs(os.path.dirname(gds) or ".", exist_ok=True)
     _, (w, h) = build(cell, rows, ports, gds)
     print(f"{gds}: {cell} {w / 1000:.2f} x {h / 1000:.2f} um, {w * h / 1e6:.0f} um2")

@@ -72,6 +72,83 @@ def test_overshoot_is_zero_for_a_plain_rise():
     assert measure.overshoot_pct(t, y, 3e-6) == pytest.approx(0, abs=1e-9)
 
 
+def disturbance(t, t0, amplitude, tau, period, second=None):
+    """A regulated node at 0.33 V disturbed at t0: amplitude e^(-x/tau) cos(2 pi x/period) after
+    t0 (its largest excursion at t0), plus a settled shift of 11 uV; `second` adds a later dip."""
+    x = t - t0
+    y = np.where(x >= 0, 0.33 + 11e-6 + amplitude * np.exp(-x / tau) * np.cos(2 * np.pi * x / period), 0.33)
+    if second is not None:
+        y = y - np.where(x >= 0, second * np.exp(-((x - 3 * period) / (0.1 * period)) ** 2), 0)
+    return y
+
+
+def ring_expected(tau, period):
+    """The far-side extreme of e^(-x/tau) cos(w x) over its first: at w x = pi - atan(1/(w tau))."""
+    w = 2 * math.pi / period
+    phi = math.atan(1 / (w * tau))
+    return 100 * math.exp(-(math.pi - phi) / w / tau) * math.cos(phi)
+
+
+def test_ring_of_a_known_damped_disturbance_either_sign():
+    t = np.linspace(0, 5.5e-6, 44001)
+    for tau, period in ((20e-9, 40e-9), (10e-9, 40e-9)):
+        expected = ring_expected(tau, period)
+        up = disturbance(t, 3e-6, 400e-6, tau, period)
+        assert measure.ring_pct(t, up, 3e-6) == pytest.approx(expected, rel=0.02)
+        assert measure.ring_pct(t, 0.66 - up, 3e-6) == pytest.approx(expected, rel=0.02)
+    # half the damping time: 38.7% -> 16.4%, no factor of 2 slips through
+    assert ring_expected(20e-9, 40e-9) == pytest.approx(38.67, abs=0.01)
+    assert ring_expected(10e-9, 40e-9) == pytest.approx(16.38, abs=0.01)
+
+
+def test_ring_of_a_kick_is_the_same_loops_step_overshoot():
+    # A second-order loop, zeta 0.3, fn 15 MHz: a fast edge kicks the node (its impulse response,
+    # e^(-s x) sin(wd x)) and a step of its own gives exp(-pi zeta / sqrt(1 - zeta^2)) = 37.23%.
+    t = np.linspace(0, 5.5e-6, 22001)
+    zeta, wn = 0.3, 2 * math.pi * 15e6
+    s, wd = zeta * wn, wn * math.sqrt(1 - zeta**2)
+    x = np.clip(t - 3e-6, 0, None)
+    kick = 0.343 + 7e-6 * (t >= 3e-6) + 4e-3 * np.exp(-s * x) * np.sin(wd * x)
+    step = 20e-6 + 5e-6 * (t >= 3e-6) * (1 - np.exp(-s * x) * (np.cos(wd * x) + s / wd * np.sin(wd * x)))
+    expected = 100 * math.exp(-math.pi * zeta / math.sqrt(1 - zeta**2))
+    assert expected == pytest.approx(37.23, abs=0.01)
+    assert measure.ring_pct(t, kick, 3e-6) == pytest.approx(expected, rel=0.02)
+    assert measure.ring_pct(t, 1.0 - kick, 3e-6) == pytest.approx(expected, rel=0.02)
+    assert measure.overshoot_pct(t, step, 3e-6) == pytest.approx(expected, rel=0.02)
+
+
+def test_ring_takes_the_largest_far_side_excursion_in_both_orders():
+    t = np.linspace(0, 5.5e-6, 44001)
+    first = ring_expected(20e-9, 40e-9)
+    late = disturbance(t, 3e-6, 400e-6, 20e-9, 40e-9, second=200e-6)        # a later dip of 50%
+    assert measure.ring_pct(t, late, 3e-6) == pytest.approx(50.0, abs=0.5)
+    small = disturbance(t, 3e-6, 400e-6, 20e-9, 40e-9, second=20e-6)        # a later dip of 5%
+    assert measure.ring_pct(t, small, 3e-6) == pytest.approx(first, rel=0.02)
+
+
+def test_ring_is_zero_for_a_plain_recovery_and_refuses_bad_records():
+    t = np.linspace(0, 5.5e-6, 44001)
+    plain = np.where(t >= 3e-6, 0.33 + 11e-6 + 400e-6 * np.exp(-(t - 3e-6) / 20e-9), 0.33)
+    assert measure.ring_pct(t, plain, 3e-6) == 0.0
+    with pytest.raises(MeasureError, match="did not move"):
+        measure.ring_pct(t, np.full_like(t, 0.33), 3e-6)
+    with pytest.raises(MeasureError, match="not inside"):
+        measure.ring_pct(t, plain, 6e-6)
+    rising = np.where(t >= 3e-6, 0.33 + 1e-3 * (1 - np.exp(-(t - 3e-6) / 2e-6)), 0.33)   # not settled
+    with pytest.raises(MeasureError, match="not settled"):
+        measure.ring_pct(t[:-4000], rising[:-4000], 3e-6)
+
+
+def test_cli_ring_prints_each_column_and_fails(tmp_path, capsys):
+    t = np.linspace(0, 5.5e-6, 44001)
+    write(tmp_path / "x.dat", t, disturbance(t, 3e-6, 400e-6, 20e-9, 40e-9), disturbance(t, 3e-6, -1e-3, 10e-9, 40e-9))
+    assert measure.main(["ring", str(tmp_path / "x.dat"), "--t0", "3e-6"]) == 0
+    values = [float(line.split("=")[1]) for line in capsys.readouterr().out.splitlines() if line.startswith("overshoot_pct")]
+    assert values == [pytest.approx(ring_expected(20e-9, 40e-9), rel=0.02), pytest.approx(ring_expected(10e-9, 40e-9), rel=0.02)]
+    assert measure.main(["ring", str(tmp_path / "absent.dat"), "--t0", "3e-6"]) == 2
+    assert measure.main(["ring", str(CASES / "garbled.dat"), "--t0", "3e-6"]) == 2
+
+
 def test_settle_time_known():
     t = np.linspace(0, 40e-6, 40001)
     y = np.where(t < 10e-6, 0.0, 20e-6 * (1 - np.exp(-(t - 10e-6) / 1e-6)))
@@ -403,9 +480,138 @@ def test_probe_copy_moves_every_gate_of_the_broken_net():
         stab_loops.broken_mirror(source, "isemo_mirn", ["out1"])          # no gate on OUT1
 
 
+def cell_text(name):
+    return (Path(__file__).parents[1] / f"cells/{name}.spice").read_text()
+
+
+def run_texts(mirn=None):
+    """(run.sp, cells.spice) in the form of a stab run's: the top level inline in the deck, the
+    mirrors in the cells (the landed NMOS mirror, or the text given)."""
+    top = cell_text("isemo")
+    run = "* run at tt\n.include cells.spice\n" + top + "\nxdut vdd 0 inp inn outp outn tm rst_n ita itb padp padn isemo\n.end\n"
+    cells = "* The cells of bench stab\n" + (mirn or cell_text("isemo_mirn")) + "\n" + cell_text("isemo_mirp") + "\n"
+    return run, cells
+
+
+def gate_on(line, net):
+    words = line.split()
+    return bool(words) and words[0][:1].lower() == "x" and len(words) > 5 and "fet" in words[5] and words[2].lower() == net
+
+
+def without_k2(mirn):
+    """The NMOS mirror with no gate on x2 (OUT2's cascode on K, as first drawn)."""
+    return "\n".join(line for line in mirn.splitlines() if not gate_on(line, "x2"))
+
+
+def with_k2(mirn):
+    """The NMOS mirror with an X2-side shifter (a gate on x2) and M3' on a gate of its own, k2."""
+    mirn = without_k2(mirn)
+    lines = []
+    for line in mirn.splitlines():
+        words = line.split()
+        if words and words[0].lower().startswith("xm3p"):
+            words[2] = "k2"
+            line = " ".join(words)
+        if line.lower().startswith(".ends"):
+            lines += ["xpfx2 VSS x2 t3 t3 sky130_fd_pr__pfet_01v8 w=1.5 l=0.5",
+                      "xnfx2 VDD t3 gk2 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35",
+                      "xm5k2 y2 gk2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=5",
+                      "xm5e2 k2 k2 y2 VSS sky130_fd_pr__nfet_01v8_lvt w=3.75 l=0.5"]
+        lines.append(line)
+    return "\n".join(lines)
+
+
+def as_extracted(mirn):
+    """The NMOS mirror renumbered as Magic writes it (X0, X1, ...) with a parasitic on x."""
+    lines, count = [], 0
+    for line in mirn.splitlines():
+        if line[:1].lower() == "x":
+            line = f"X{count} " + line.split(None, 1)[1]
+            count += 1
+        if line.lower().startswith(".ends"):
+            lines.append("C0 x VSS 1.5f")
+        lines.append(line)
+    return "\n".join(lines)
+
+
 def test_probe_top_level_has_both_sides_of_each_loop():
     stab_loops = load_stab_loops()
-    text = stab_loops.probe_cells()
+    run, cells = run_texts(without_k2(cell_text("isemo_mirn")))
+    loops = stab_loops.loops_of(cells)
+    assert [loop for loop, _, _ in loops] == ["n_d1g1", "n_k", "p_d1g1", "p_k"]      # no K2 loop here
+    text = stab_loops.probe_cells(run, cells, loops)
     head = next(line for line in text.splitlines() if line.startswith(".subckt isemo_lp "))
     assert head.split()[-8:] == ["xmn_a_d1", "xmn_a_d1_lpf", "xmn_a_x", "xmn_a_x_lpf",
                                  "PA_IN", "xmp_a_in_lpf", "xmp_a_x", "xmp_a_x_lpf"]
+
+
+def test_probe_adds_the_k2_loop_where_the_mirror_has_it():
+    stab_loops = load_stab_loops()
+    run, cells = run_texts(with_k2(cell_text("isemo_mirn")))
+    loops = stab_loops.loops_of(cells)
+    assert [loop for loop, _, _ in loops] == ["n_d1g1", "n_k", "p_d1g1", "p_k", "n_k2"]
+    text = stab_loops.probe_cells(run, cells, loops)
+    head = next(line for line in text.splitlines() if line.startswith(".subckt isemo_lp "))
+    assert head.split()[-2:] == ["xmn_a_x2", "xmn_a_x2_lpf"]
+    assert "xpfx2 VSS x2_lpf t3 t3" in text and " x2 t3 t3" not in text          # its gate moved
+    deck = stab_loops.probe_deck((Path(__file__).parents[1] / "benches/stab_loops.sp").read_text(), loops)
+    assert "@" not in deck.split(".control")[1] and "+ r_n_k2 f_n_k2" in deck
+    assert "vlp_n_k2 f_n_k2 r_n_k2 dc 0 ac 0" in deck and "foreach lp n_d1g1 n_k p_d1g1 p_k n_k2" in deck
+
+
+def test_probe_copies_the_run_netlist_not_the_schematic():
+    stab_loops = load_stab_loops()
+    run, cells = run_texts(as_extracted(without_k2(cell_text("isemo_mirn"))))
+    text = stab_loops.probe_cells(run, cells, stab_loops.loops_of(cells))
+    mirn = text.split(".subckt isemo_mirn_lp")[1].split(".ends")[0]
+    assert "C0 x VSS 1.5f" in mirn and "\nX0 " in mirn and "xm1a" not in mirn
+    # the run's top level, not the project's file, is the one copied
+    run = run.replace("xmn_b VDD VSS VBP VBN NB_IN OP PB_IN isemo_mirn", "xmn_b VDD VSS VBP VBN NB_IN OP PB_IN_RUN isemo_mirn")
+    assert "PB_IN_RUN" in stab_loops.probe_cells(run, cells, stab_loops.loops_of(cells))
+
+
+def test_probe_fails_on_a_missing_or_garbled_run(tmp_path):
+    stab_loops = load_stab_loops()
+    run, cells = run_texts()
+    with pytest.raises(stab_loops.ProbeError, match="no such file"):
+        stab_loops.run_netlist(tmp_path)                                         # no run.sp
+    (tmp_path / "run.sp").write_text(run)
+    with pytest.raises(stab_loops.ProbeError, match="cells.spice: no such file"):
+        stab_loops.run_netlist(tmp_path)
+    with pytest.raises(stab_loops.ProbeError, match="no .subckt isemo_mirp"):
+        stab_loops.probe_cells(run, cells.split(".subckt isemo_mirp")[0], stab_loops.LOOPS)
+    with pytest.raises(stab_loops.ProbeError, match="no .subckt isemo$"):
+        stab_loops.probe_cells("* run\n.end\n", cells, stab_loops.LOOPS)
+    with pytest.raises(stab_loops.ProbeError, match="has no @LOOP_PORTS@"):
+        stab_loops.probe_deck("xdut a b isemo_lp\n", stab_loops.LOOPS)
+
+
+def test_probe_offsets_each_state():
+    stab_loops = load_stab_loops()
+    log = "".join(f"lp_dg1_n_mv = {0.1 * k}\nlp_dg1_p_mv = -0.2\n" for k in range(len(stab_loops.STATES)))
+    assert len(stab_loops.offsets(log)) == 2 * len(stab_loops.STATES)
+    with pytest.raises(stab_loops.ProbeError):
+        stab_loops.offsets(log.replace("lp_dg1_p_mv = -0.2", "lp_dg1_p_mv = -7.5", 1))   # 7.5 mV off
+    with pytest.raises(stab_loops.ProbeError):
+        stab_loops.offsets(log.split("lp_dg1_n_mv = 0.1")[0])                            # a state missing
+    with pytest.raises(stab_loops.ProbeError):
+        stab_loops.offsets(log.replace("lp_dg1_n_mv = 0.1", "lp_dg1_n_mv = nan(ind)", 1))       # garbled
+
+
+def test_probe_margins_of_every_loop_and_state(tmp_path):
+    stab_loops = load_stab_loops()
+    f = np.logspace(5, 10, 101)
+    expected = {}
+    for k, (state, _) in enumerate(stab_loops.STATES):
+        for j, (loop, _, _) in enumerate(stab_loops.LOOPS):
+            data_v, data_i, t = probe_runs(f, gain=5.0 + 10 * k + 3 * j, c_out=(0.2 + 0.1 * j) * 1e-12)
+            write(tmp_path / f"loop_{loop}_{state}_v.dat", f, *data_v[:, 1:].T)
+            write(tmp_path / f"loop_{loop}_{state}_i.dat", f, *data_i[:, 1:].T)
+            expected[loop, state] = measure.phase_margin(f, t)[0]
+    found = stab_loops.margins(tmp_path, stab_loops.LOOPS)
+    assert len(found) == len(expected) == 16 and len(set(expected.values())) == 16
+    for loop, state, margin, _ in found:
+        assert margin == pytest.approx(expected[loop, state], abs=1e-6)
+    (tmp_path / "loop_p_k_tm50u_i.dat").unlink()
+    with pytest.raises(MeasureError, match="no such file"):
+        stab_loops.margins(tmp_path, stab_loops.LOOPS)

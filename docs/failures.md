@@ -234,6 +234,63 @@ missed). Figures are schematic unless marked; each names the run that made it.
   terr, and X <= ~0.37 V below VDD at 20 uA and 1.71 V for a flat Rout to 1.2 V, while VSG1 rises
   0.24-0.27 V from 2 to 20 uA.
 
+## Output stages, second round (docs/mirror-plan.md; review cases C4-n)
+Figures here are schematic unless marked. "Chain" runs are the NMOS mirror feeding the PMOS
+mirror alone, with an ideal 5 uA bias fixture, outputs at 0.85 V, loops broken as
+benches/stab_loops.py breaks them (Tian probe); "cell" runs are `signoff sim signoff/isemo.toml
+BENCH --corner C --schematic` on a copy of the project with the variant's cells.
+- **OUT2 followed OUT1 (C4-1).** M3' shared K with M3: y21 from OUT1's voltage to the current
+  that the PMOS mirror copies was -87 nS at tt and -890 nS at ss_hot (OUT1 at 0.5 V, 20 uA,
+  chain). Fix: OUT2's own loop (X2-side shifter copy, M5K2, M5E2, M5C2 on bb), -2.9 nS tt and
+  -16 nS ss_hot. What was left still gave a negative antiphase resistance at (0.5, 0.5) V: -5189
+  MOhm tt, -273 MOhm ss_hot (rout bench, cell). Its cause was found at ss_hot: with X at 0.43 V
+  M3 is in triode at OUT1 = 0.5 V, K moves 0.5 V per volt of OUT1 to hold X, M5A's drain
+  (xr = K - VGS5D) follows K, M5A's current moves bb, and the shifters' tracking current moves
+  G1 under both outputs (coupling of a 10 mV step at OUT1: xr -4.4 mV, bb +24 uV, G1 -0.49 uV;
+  chain, ss 85 C). Fix: the D1 trim below, which holds X lower at ss_hot.
+- **K loop undamped (C4-3).** No compensation on K: 36-50 deg. Fix: C_K 10 x 10 um on K and
+  on K2: 67-84 deg at 2-50 uA on tt, ss_hot, ss_cold and ff_hot (chain).
+- **Zobel 14 x 14 um on the NMOS input (attempt 1 at a flat Gm).** Every D1-G1 margin above 68
+  deg and |Gm| flat (1.066x, tt), but the mirrors' lag rose: excess phase 15.95 deg at tt and
+  20.4 at ss_hot with C_lead 21 x 21 (cell), over the locked 12. Cd 11 x 11 with Rz l 10 kept
+  ss_hot at 12.0 deg, but at 50 uA the loop crosses over above Cd's corner (Rz 10 kOhm): 50-54
+  deg. Fix: Rz l 6 (6.6 kOhm), 60-73 deg.
+- **Matched units at L 3 (attempt 2 at a flat Gm).** Lower C_G1 and more gm: 9.0 deg and a peak
+  of 1.19x at tt (C_lead 18 x 18, cell), but terr_mc_n |mean| + 3 sigma 4.0 % (row 3 %; sigma
+  1.34 % against 0.72 % at L 5, terr bench tt) and noise 288.9 uV (1/f). Not taken.
+- **Degenerated matched units (plan item 4; attempt 3 at the noise row).** res_high_po l 21
+  (20 kOhm) under each matched unit, I*Rs 0.11 V at 20 uA: noise 194.3 uV at tt (NMOS power
+  0.46x), but at ss_cold, 50 uA the shifter's top node reaches VDD and the D1-G1 loop dies (OUT1
+  22 uA off), X 0.49 V at 20 uA (Rout 4.73 MOhm at 0.5 V, ss_cold) and 28.5 deg of excess phase
+  at tt. Not taken; the PMOS mirror has no room either (G1 0.157 V at ss_cold, 50 uA).
+- **PMOS D1-G1 loop at 21-38 deg in the chain (C4-10, C4-11).** A smaller C1 (15 x 15) tops out
+  near 45 deg and trades 2 uA against 50 uA; more follower-A current buys ~2 deg. Fix: a Zobel on
+  IN (7 x 7 um MIM with res_high_po l 12 to VDD): 64-73 deg. With it, the follower's damping sinks
+  bought < 1 deg, so 3 of the 7 were removed (idd, below).
+- **D1 against both thresholds (C4-4), trials on the way to the trim.** (a) lvt pfet up-
+  followers with a 2 VGS(lvt) - VSG(lvt pfet) reference: the lvt pfet moves twice as far over
+  the corners (D1 - Vdsat1 at 20 uA: sf 143, tt 382, fs 620 mV, no trim) and no one gain fits
+  sf, fs, ss and ff (2.7 to 9.6). (b) A trim that raises the shift with a resistor above the down
+  followers' gates: the gates' node is the shifter's top, which rose by the trim: 19-29 mV below
+  VDD at ss, 50 uA. (c) A trim whose current pair was one unit at each side: the pfet and nfet
+  copies differ by ~5 %, which flows into the single X-side follower (0.17 uA at 2 uA): X - D1
+  -52 mV at 2 uA. Fix: the X and X2 copies at 1/6 of the current through 6 Rs (equal density).
+  (d) Down followers in an isolated p-well tied to their source (top node 0.2 V below VDD at
+  ss, 50 uA): the D1-G1 loop got a right-half-plane pole at ff_hot, 2 uA (|T| 13,100 at 1 kHz,
+  phase +145 deg at 100 kHz). Cause: G1 -> M5A -> bb -> tracking current -> t1 -> G1 is a
+  positive loop of gain ~n_p/n_n whatever the tracking ratio, held below 1 before only by the
+  followers' body effect. Fix: a fixed 0.3 uA a follower (xpfix) on top of the tracking current:
+  gain ~0.4 at 2 uA, 74-83 deg there.
+  Result (chain): D1 - Vdsat1 56-141 mV at 2-50 uA over tt, sf, fs, ss_hot, ss_cold, ff_hot
+  (was -65 to +258 mV), top nodes >= 211 mV below VDD, X - D1 within 9 mV.
+- **idd at the row's edge.** K2 and the trim took idd to 0.4979 mA at tt (limit 0.5; idd bench,
+  cell). Fix: PMOS damping sinks 7 -> 4 (see above): 0.4837 mA.
+- **C_lead against the locked 10 MHz phase.** With the damped mirrors, C_lead 21 x 21 gave 13.1
+  deg at ss_hot; 23 x 23 11.0 deg; 25 x 25 9.5 deg with |Gm| 1.59x its 1 MHz value (cell). Taken:
+  24 x 24. The project's gm_flat row (<= 1.10) stays open: three attempts above (Cd 14, L 3
+  units, the damped mirrors with a larger C_lead) show that C_lead's lead cannot buy the phase
+  without the peak while each D1-G1 loop needs its Zobel for 60 deg.
+
 ## Top level and switches (isemo.spice, isemo_tg, isemo_tmctl)
 - **SOP/SON first sized 20/0.5.** At 50 uA on ss_cold the switch dropped 22.0 mV, over DR-2's
   20 mV (the switch alone, sink direction, schematic, scratch deck). Fix: 30/0.5: 15.0 mV (PN)
