@@ -10,14 +10,14 @@ ISEMO stab: overshoot after input, output and tester steps, and loop margins
 * (5 ns) at 3 us, ITB = 20 uA, pads at 0.85 V; I(PADP), I(PADN).
 * The time step is held to 0.25 ns: the mirror loops ring near 150 MHz, and a 2 ns step read
 * their overshoot up to 9 points high. Each run ends 2.5 us after its step.
-* overshoot_pct (post command, isemo.measure, 10 values):
+* overshoot_pct (post command, isemo.measure, 8 values):
 *  - runs 1 and 3 (overshoot, stab1.dat, stab3.dat): each current's overshoot in percent of its
 *    own settled change, from the last sample before the step to the last of the run;
 *  - run 2 (ring, stab2.dat): each X's overshoot past its own settled value after its largest
 *    excursion, in percent of that excursion. The outputs' edge kicks X through M3 and the K
 *    loop brings it back, so the second extreme over the first is that loop's overshoot. Not
-*    read against X's settled change: +7 uV after a 1.2 mV kick (NMOS X, tt, schematic). Not
-*    on I(PADP): its response is mostly the edge's charge into the output node (9.4 uA peak at tt).
+*    read against X's settled change: +7 uV after a 1.2 mV kick (NMOS X, tt, schematic); nor
+*    on I(PADP), whose response is mostly the edge's charge into the output node (9.4 uA, tt).
 *    OUT2 does not follow the pads, so X2 (K2 loop) is not read here; run 3's step moves it.
 * Loop margins: the post command then runs benches/stab_loops.py, which breaks each IAFCM loop
 * (D1-G1, K and, where the NMOS mirror has it, K2 of the NMOS mirror; D1-G1 and K of the PMOS

@@ -13,9 +13,10 @@
 * VBN/VBP : bias gate voltages (nfet W2/L2 and pfet W8/L2 units sink/source 5 uA at tt)
 * Internal nets: d1 (M1 drain), g1 (mirror gate), x (M2 drain), x2 (M2' drain), k and k2 (cascode
 * gates of M3 and M3'), xr (M5A drain, replica of x), y and y2 (M5K and M5K2 drains), bb (M5B
-* gate, dependent-source mirror), t1/t2/t3 (top nodes of the D1-, X- and X2-side shifters), gk and
-* gk2 (M5K and M5K2 gates), su/sd (start-up), zd (Zobel midpoint), flN_1/flN_2, flx_N, fly_N
-* (inside the floor stacks).
+* gate, dependent-source mirror), t1/t2/t3 (top nodes of the D1-, X- and X2-side shifters),
+* t1b/t2b/t3b (the down followers' gates, below the trim resistors), gk and gk2 (M5K and M5K2
+* gates), su/sd (start-up), vfx (switched supply of the followers' fixed current), q/tf/tr/tp/tn
+* (threshold trim reference), zd (Zobel midpoint), flN_1/flN_2, flx_N, fly_N (floor stacks).
 *
 * Matched lvt unit W 2.5 L 5 (12.5 um2): M1, M2, M2' four units each (50 um2, for the 3 % mirror
 * mismatch row), M5A, M5K and M5K2 one unit each (the 1/4-scale aux branches at equal current
@@ -28,13 +29,14 @@
 * Seen from IN the D1-G1 loop is 1/gm1 + Rd in series with an inductance (tau_t1 + tau_g1)/gm1,
 * from the shifter's two poles (~100-200 MHz). Cd (11 x 11 um, ~0.25 pF) is a floor on IN's
 * capacitance, so the damping does not hang on the outside node (pair drain ~0.1 pF; ~0.03 pF in
-* test mode); Rz (~6.6 kOhm) in series with it is the Zobel of that inductive source, so that Cd
-* still loads IN at the 50 uA crossover (~80 MHz): D1-G1 loop 60-73 deg from 2 to 50 uA on tt,
-* ss_hot, ss_cold and ff_hot (mirror chain alone, schematic). Each um more of Cd costs ~1 deg of
-* excess phase at 10 MHz. Rd (~2.3 kOhm) keeps IN only Rd*I above D1 (0.15 V at 50 uA, by hand).
+* test mode); Rz (l 4, ~4.7 kOhm) in series with it is the Zobel of that inductive source, low
+* enough that Cd still loads IN at the 50 uA crossover (~80-100 MHz): D1-G1 loop 62-70 deg with
+* 0.1 pF outside, 56-66 deg with 0.03 pF (tt, 2-50 uA, mirror chain alone, schematic). Each um more
+* of Cd costs ~1.5 deg of excess phase at 10 MHz on ss_hot. Rd (~2.3 kOhm) keeps IN only Rd*I
+* above D1 (0.15 V at 50 uA, by hand).
 xrd  IN d1 VSS sky130_fd_pr__res_high_po_0p35 l=2
 xcd  IN zd sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-xrz  zd VSS VSS sky130_fd_pr__res_high_po_0p35 l=6
+xrz  zd VSS VSS sky130_fd_pr__res_high_po_0p35 l=4
 
 * --- matched mirror units, nfet_01v8_lvt W 2.5 L 5 --------------------------------------------
 * L 5 for matching (area) and rds; lvt for a low G1, so the shifter's top node stays below VDD
@@ -185,15 +187,18 @@ xplyc t3 VBP fly_2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 p
 xnfx2 VDD t3b gk2 gk2 sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xnbx2 gk2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* fixed part of the followers' current (see the D1-side shifter)
-xpfix1 t1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.48 l=2 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
-xpfix2 t1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.48 l=2 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
-xpfix3 t1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.48 l=2 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
-xpfix4 t1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.48 l=2 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
-xpfix5 t1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.48 l=2 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
-xpfix6 t1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.48 l=2 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
-xpfixx t2 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.48 l=2 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
-xpfixy t3 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.48 l=2 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+* fixed part of the followers' current (see the D1-side shifter), switched by su through xpsw:
+* off on an idle side (IN = 0, su high), where it would lift Vsh and let M2 leak (8 nA at ss_hot
+* with it on, 0.4 nA off; mirror alone, schematic).
+xpsw vfx su VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpfix1 t1 VBP vfx VDD sky130_fd_pr__pfet_01v8 w=0.48 l=2 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xpfix2 t1 VBP vfx VDD sky130_fd_pr__pfet_01v8 w=0.48 l=2 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xpfix3 t1 VBP vfx VDD sky130_fd_pr__pfet_01v8 w=0.48 l=2 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xpfix4 t1 VBP vfx VDD sky130_fd_pr__pfet_01v8 w=0.48 l=2 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xpfix5 t1 VBP vfx VDD sky130_fd_pr__pfet_01v8 w=0.48 l=2 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xpfix6 t1 VBP vfx VDD sky130_fd_pr__pfet_01v8 w=0.48 l=2 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xpfixx t2 VBP vfx VDD sky130_fd_pr__pfet_01v8 w=0.48 l=2 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
+xpfixy t3 VBP vfx VDD sky130_fd_pr__pfet_01v8 w=0.48 l=2 ad=0.1392 as=0.1392 pd=1.54 ps=1.54
 
 * --- threshold trim of the three shifts ------------------------------------------------------
 * Without it D1 - Vdsat1 follows 2 VTn - |VTp| (sf: M1 in triode at 20 uA; fs, ss_hot: D1 and X

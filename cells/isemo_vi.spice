@@ -96,12 +96,12 @@ xmt7 SC VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=
 xmt8 SC VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * C_lead across R_deg: its zero 1/(2 pi R_deg C_lead) gives lead at 10 MHz (the pole sits
-* (1 + gm1*R_deg/2) times higher). 24 x 24 um (about 1.15 pF): zero near 14 MHz with the 10.1 kOhm
-* R_deg. It takes back the lag of the damped mirrors (their Zobels hold every D1-G1 loop at 60 deg
-* or more, at a crossover of 40-90 MHz): excess phase ~6 deg at tt and ~10 at ss_hot (gm bench,
-* schematic, both mirrors reworked). The price is |Gm|'s rise over its 1 MHz value, ~1.55x near
-* 25-30 MHz: the open gm_flat row (docs/failures.md).
-xclead SP SN sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+* (1 + gm1*R_deg/2) times higher). 25 x 25 um (about 1.25 pF): zero near 13 MHz with the 10.1 kOhm
+* R_deg. It takes back the lag of the damped mirrors (their Zobels hold the D1-G1 loops near 60
+* deg, at a crossover of 40-100 MHz): excess phase 6.4 deg at tt and 9.5 at ss_hot (gm bench,
+* schematic, both mirrors reworked). The price is |Gm|'s rise over its 1 MHz value, 1.5-1.65x near
+* 20-30 MHz: the open gm_flat row (docs/failures.md).
+xclead SP SN sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
 * HD3 copy: MA1 (gate GP) drains into DA and MA2 (gate GN) into DB, the opposite sides to M1 and
 * M2, so the copy subtracts 2 I_a tanh(v/2nUT) from the pair's output. With no degeneration its
