@@ -17,8 +17,9 @@ ISEMO stab: overshoot after input, output and tester steps, and loop margins
 *    excursion, in percent of that excursion. The outputs' edge kicks X through M3 and the K
 *    loop brings it back, so the second extreme over the first is that loop's overshoot. Not
 *    read against X's settled change: +7 uV after a 1.2 mV kick (NMOS X, tt, schematic); nor
-*    on I(PADP), whose response is mostly the edge's charge into the output node (9.4 uA, tt).
-*    OUT2 does not follow the pads, so X2 (K2 loop) is not read here; run 3's step moves it.
+*    on I(PADP), whose response is mostly the edge's charge into the output node (~9 uA, tt).
+*    OUT2 does not follow the pads (X2 sees only the PMOS mirror's input move), so X2 is not
+*    read: the K2 loop stands on loop_pm.
 * Loop margins: the post command then runs benches/stab_loops.py, which breaks each IAFCM loop
 * (D1-G1, K and, where the NMOS mirror has it, K2 of the NMOS mirror; D1-G1 and K of the PMOS
 * mirror) in probe copies of the mirrors as this run simulates them (its cells.spice: extracted

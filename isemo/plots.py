@@ -19,7 +19,7 @@ read) holding the deck as run (run.sp), ngspice's output (run.log), the cells it
                each pad (test mode, the other pad held at 0.85 V) at output voltage V, in MOhm
     noise.png  spec/noise/tt/noise1.raw: the input-referred density inoise_spectrum, and vn_uv
                from run.log
-    steps.png  spec/stab/tt/stab1.dat, stab2.dat, stab3.dat (input, load-reference and tester
+    steps.png  spec/stab/tt/stab1.dat, stab2.dat, stab3.dat (input, test-mode pad and tester
                steps at 3 us) and spec/startup/tt/su1_out.dat (the 10 us supply ramp)
 
 Whether a run simulated the drawn mirrors extracted or their schematics is read from its
@@ -233,8 +233,9 @@ def read_steps(run):
     found = {}
     for bench, name in (("stab", "stab1"), ("stab", "stab2"), ("stab", "stab3"), ("startup", "su1_out")):
         data = measure.read_wrdata(bench_dir(run, bench, "tt") / f"{name}.dat")
-        if data.shape[1] != 3:
-            raise PlotError(f"{name}.dat: {data.shape[1] - 1} value columns where two currents are expected")
+        want = 5 if name == "stab2" else 3          # stab2: the four mirrors' X; the others: two currents
+        if data.shape[1] != want:
+            raise PlotError(f"{name}.dat: {data.shape[1] - 1} value columns where {want - 1} are expected")
         found[name] = data
     return found
 
@@ -358,11 +359,12 @@ def plot_steps(run):
     kind = netlists([bench_dir(run, "stab", "tt"), bench_dir(run, "startup", "tt")])
     fig, axes = new_figure(2, 2)
     panels = [
-        ("stab1", "50 mV differential input step", ("I(OUTP)", "I(OUTN)"), 1e6, "uA"),
-        ("stab2", "+50 mV step of the load's reference", ("I(OUTP)", "I(OUTN)"), 1e9, "nA"),
-        ("stab3", "test mode: ITA 20 -> 25 uA", ("I(PADP)", "I(PADN)"), 1e6, "uA"),
+        ("stab1", "50 mV differential input step", ("I(OUTP)", "I(OUTN)"), 1e6, "change of current (uA)"),
+        ("stab2", "test mode: both pads +50 mV in 1 ns", ("X, NMOS_A", "X, NMOS_B", "X, PMOS_A", "X, PMOS_B"),
+         1e3, "change of the mirrors' X (mV)"),
+        ("stab3", "test mode: ITA 20 -> 25 uA", ("I(PADP)", "I(PADN)"), 1e6, "change of current (uA)"),
     ]
-    for ax, (name, title, labels, scale, unit) in zip(axes.flat, panels):
+    for ax, (name, title, labels, scale, ylabel) in zip(axes.flat, panels):
         t, columns = data[name][:, 0], data[name][:, 1:]
         before = t < 3e-6
         if not np.any(before) or np.all(before):
@@ -372,7 +374,7 @@ def plot_steps(run):
         ax.set_xlim(2.95, min(3.6, t[-1] * 1e6))              # the step and its ringing
         ax.set_title(f"{title} ({name}.dat)")
         ax.set_xlabel("time (us)")
-        ax.set_ylabel(f"change of current ({unit})")
+        ax.set_ylabel(ylabel)
         ax.grid(True, alpha=0.3)
         ax.legend()
     ax = axes[1, 1]

@@ -62,7 +62,8 @@ def test_readers_give_the_known_values(run):
     assert density == pytest.approx(np.full(90, 10e-9)) and vn == pytest.approx(54.77)
     steps = plots.read_steps(run)
     assert sorted(steps) == ["stab1", "stab2", "stab3", "su1_out"]
-    assert steps["stab2"][-1, 1] - steps["stab2"][0, 1] == pytest.approx(2e-9)
+    assert steps["stab2"].shape[1] == 5
+    assert steps["stab2"][-1, 1] - steps["stab2"][0, 1] == pytest.approx(7e-6)
 
 
 def test_mirror_netlists_are_read_from_cells_spice(run):

@@ -14,7 +14,7 @@ isemo/plots.py reads. It is written when needed rather than committed, since the
   input current I, at the c-th corner of CORNERS; ff_hot's deck lists its currents out of order.
 - rout: Rout of PADP = 100 (c + 1) + 10 V MOhm, of PADN = 50 (c + 1) + 10 V, at V = 0.5, 0.85, 1.2.
 - noise: 10 nV/rtHz at every frequency, vn_uv = 54.77.
-- stab: each current steps at 3 us, by 5 uA (stab1, stab3) or 2 nA (stab2); startup: 0 to 20 uA.
+- stab: each current steps at 3 us by 5 uA (stab1, stab3); stab2's four X nodes by 7 uV; startup: 0 to 20 uA.
 Every cells.spice heads both mirrors as extracted.
 """
 
@@ -95,9 +95,11 @@ def write_run(run):
 
     t = [k * 0.1e-6 for k in range(56)]
     path = folder(run, "stab", "tt")
-    for name, step in (("stab1", 5e-6), ("stab2", 2e-9), ("stab3", 5e-6)):
+    for name, step in (("stab1", 5e-6), ("stab3", 5e-6)):
         wrdata(path / f"{name}.dat", t, [20e-6 + step * (x >= 3e-6) for x in t],
                [-20e-6 - step * (x >= 3e-6) for x in t])
+    # stab2: the mirrors' X nodes (NMOS_A, NMOS_B, PMOS_A, PMOS_B), each moved 7 uV by the step
+    wrdata(path / "stab2.dat", t, *[[v + 7e-6 * (x >= 3e-6) for x in t] for v in (0.33, 0.33, 1.4, 1.4)])
     path = folder(run, "startup", "tt")
     t = [k * 1e-6 for k in range(41)]
     wrdata(path / "su1_out.dat", t, [20e-6 * min(x / 10e-6, 1) for x in t], [-20e-6 * min(x / 10e-6, 1) for x in t])
