@@ -1,7 +1,7 @@
 # ISEMO: build, run and test. Tools needed on the machine: ngspice, the sky130A kit under
 # PDK_ROOT, and the sign-off command `signoff` (only its SIGNOFF PASS is signed off).
 #   make setup   Python packages (numpy, scipy, pytest, matplotlib)
-#   make main    the whole cell at typical: every bench once at tt, printing its figures (first
+#   make main    the whole cell at typical: every bench once at tt, printing its figures and rows (first
 #                draws the mirrors and builds the test-mode logic that the benches simulate)
 #   make test    the project's tests, then `signoff run` whole on each configuration in signoff/
 
@@ -16,8 +16,12 @@ SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(CONFIGS))
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
 
+# Every bench runs, whatever its rows say: `signoff sim` exits 1 when a row is missed (listed at the
+# end, see signoff/pending) and 2 when the bench could not run, which fails the target.
 main: layout tmctl
-	@for b in $(BENCHES); do signoff sim signoff/isemo.toml $$b --corner tt || exit 1; done
+	@missed=""; for b in $(BENCHES); do signoff sim signoff/isemo.toml $$b --corner tt; rc=$$?; \
+	  if [ $$rc = 1 ]; then missed="$$missed $$b"; elif [ $$rc != 0 ]; then echo "main: bench $$b could not run (exit $$rc)"; exit 1; fi; \
+	  done; echo "main: every bench ran at tt; benches with a missed row:$${missed:- none}"
 
 pytest:
 	$(PYTHON) -m pytest -q tests
