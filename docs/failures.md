@@ -290,6 +290,24 @@ BENCH --corner C --schematic` on a copy of the project with the variant's cells.
   24 x 24. The project's gm_flat row (<= 1.10) stays open: three attempts above (Cd 14, L 3
   units, the damped mirrors with a larger C_lead) show that C_lead's lead cannot buy the phase
   without the peak while each D1-G1 loop needs its Zobel for 60 deg.
+- **The drawn shifter adds ~5 deg of mirror lag (extracted).** The clean-clone CI run of the
+  reworked cells read 16.78 deg of excess phase at ss_hot and 13.84 at ss_cold (9.5 and 9.3 on the
+  schematic). Mirror chain on the extracted netlists (ss, 85 C, 20 uA): NMOS path 21.4 deg at
+  10 MHz against 16.0 on the schematic, the chain 34.1 against 26.2; with every wiring capacitance
+  of isemo_mirn taken out of its extracted netlist, 16.4 deg. Node by node, t1b (88 fF) takes
+  2.5 deg, IN and d1 ~1 deg each, t1 0.3; the NMOS cell has 1376 fF of wiring, most of it on the
+  shifters' nodes (t1 139 fF, g1 110, t1b 88, t2/t3/t2b/t3b 64-80). Tried on the extracted
+  netlist: C_lead 28 x 28 and 32 x 32 (15.5 and 15.4 deg at ss_hot, |Gm| 1.79-1.95x: the lead no
+  longer reaches 10 MHz); trim bypass MIMs 30 x 30 and 12 x 12 (-2 deg, but the D1-G1 margin
+  falls to 51-56 deg); 0.7 uA more in each up follower and 10 uA more in the down followers
+  (margin +5 to +8 deg, lag unchanged); Cd 10 with those (-4 deg, margin 46-50 deg). Not mended:
+  the shifters' nodes need a layout of their own, with the trim's Rs, bypass MIM and current
+  units beside the followers; excess_phase is on signoff/pending.
+- **Start-up 23.8 us at ff_hot (extracted; limit 20 us).** Not traced yet. A pull-down on vfx
+  (the switched supply of the followers' fixed current, floating while su is high) moved it by
+  0.1 us and was not kept. The CI run also noted operating points found only by ngspice's
+  transient fallback in the gm, thd, stab and startup benches, and the rout bench at ss_cold did
+  not finish within 30 minutes; the schematic runs at tt noted none.
 
 ## Top level and switches (isemo.spice, isemo_tg, isemo_tmctl)
 - **SOP/SON first sized 20/0.5.** At 50 uA on ss_cold the switch dropped 22.0 mV, over DR-2's
@@ -312,6 +330,14 @@ BENCH --corner C --schematic` on a copy of the project with the variant's cells.
   back into VBN at VBN = 0, 3.4-5.9 uA of it from MS1 (the comment said 8-12 uA from MS1).
 
 ## Drawn mirrors (layout/)
+- **PMOS matched units as half-width fingers.** Two W 2.05 fingers for each W 4.1 unit raised
+  mirp_terr at 2 uA, ff_hot, from 0.23 % to 0.58 % (limit 0.5 %) on the extracted layout, and
+  from 0.27 % to 0.71 % on a schematic with the same split: the narrow finger is another device
+  to the models. Fix: the PMOS array is drawn in whole units (3 x 4 map); the NMOS array keeps
+  half fingers of W 1.25 (its row moved by under 0.01 %).
+- **Isolated p-wells and Magic's latch-up check.** Magic's deep n-well rule wants every n
+  diffusion within 1.68 um of a p-tap contact (its message cites 15 um). Fix: each down-follower
+  strip has a full-height p-tap on both sides.
 - **Device probes inside the mirrors void an extracted run.** The extracted netlists number their
   devices anew, so the terr bench's @m probes of xm1a and xm2a (VDS - Vdsat margins) failed once
   the layout key was set. Fix: the margins are read off bench replicas of one unit whose gate and
@@ -326,6 +352,18 @@ BENCH --corner C --schematic` on a copy of the project with the variant's cells.
   tm chords under Benches).
 
 ## Benches and measurement
+- **Stability run 2 measured nothing (C4-5, C4-22).** Read against the output current's settled
+  change (1-3 nA), run 2 gave 20,229-29,622 %; read against X's own settled change (~11 uV after
+  the load-reference step) 1,700-3,700 % whether or not C_K was in place; X's ring after that
+  step read 0.017-0.021 % with and without C_K, since the output moves through the load's
+  10 kOhm || 2 pF. Fix: run 2 steps both pads 50 mV in 1 ns in test mode and judges each mirror's
+  X by its second extremum over its first: 1.63 % at tt and 1.67 % at ss_hot with C_K, 34.4 % and
+  32.7 % with xck, xck2 and the PMOS xck removed in a scratch copy (sim tt, sim ss_hot,
+  schematic). K2's loop does not show in run 2 (with only C_K2 removed it read 1.62 %); loop_pm
+  judges it (26.7 deg without C_K2).
+- **`make main` stopped at the first bench with a missed row.** `signoff sim` exits 1 when a row
+  is missed and 2 when a bench cannot run; the target stopped on either. Fix: every bench runs,
+  the ones with a missed row are listed, and only an exit 2 fails the target.
 - **.noise stops short of 30 MHz.** A dec 20 sweep from 1 kHz ends on its last grid point,
   28.2 MHz, and the integrated total stops there. Fix: benches/noise.sp adds the stretch to
   30 MHz at the last point's density.
