@@ -360,7 +360,9 @@ BENCH --corner C --schematic` on a copy of the project with the variant's cells.
   X by its second extremum over its first: 1.63 % at tt and 1.67 % at ss_hot with C_K, 34.4 % and
   32.7 % with xck, xck2 and the PMOS xck removed in a scratch copy (sim tt, sim ss_hot,
   schematic). K2's loop does not show in run 2 (with only C_K2 removed it read 1.62 %); loop_pm
-  judges it (26.7 deg without C_K2).
+  judges it (26.7 deg without C_K2). On the extracted mirrors (clean-clone CI run of 8c9e36c) run 2
+  reads 11.1-14.2 % on the NMOS X: the drawn K loop is less damped (53.5 deg at 2 uA in test mode);
+  not mended, on signoff/pending.
 - **`make main` stopped at the first bench with a missed row.** `signoff sim` exits 1 when a row
   is missed and 2 when a bench cannot run; the target stopped on either. Fix: every bench runs,
   the ones with a missed row are listed, and only an exit 2 fails the target.

@@ -64,15 +64,15 @@ breaks them), schematic; **review** marks the reviewer's own scratch runs (schem
 
 | id | case | severity | fix, or the reason for none | covered by | measured figure | status |
 |---|---|---|---|---|---|---|
-| C4-1 | each output's resistance with the other driven in antiphase: 11.9 MOhm tt, 1.38 MOhm ss_hot at 0.5 V (landed) | high | OUT2's own regulation loop (X2-side shifter copy, M5K2, M5E2, M5C2; C_K on K2); the residue where M3 leaves saturation is the tm_rout/X case C4-4 | rout bench, 10 antiphase readings as rout_mohm, every corner and crossing | single-ended 376-2560 MOhm and every antiphase pair positive at tt (sim tt, extracted, make main); -1736 MOhm at (0.5, 0.5) V at ss_hot (sim ss_hot); the CI run gave no value at ss_cold (time-out); crossings: -6874 MOhm at sf, -1294 at ff_hot_hp (CI run) | open (signoff/pending) |
+| C4-1 | each output's resistance with the other driven in antiphase: 11.9 MOhm tt, 1.38 MOhm ss_hot at 0.5 V (landed) | high | OUT2's own regulation loop (X2-side shifter copy, M5K2, M5E2, M5C2; C_K on K2); the residue where M3 leaves saturation is the tm_rout/X case C4-4 | rout bench, 10 antiphase readings as rout_mohm, every corner and crossing | single-ended 376-2560 MOhm and every antiphase pair positive at tt (sim tt, extracted, make main); antiphase at 0.5 V: -1974 MOhm ss_cold, -261 ss_hot, -385 ff_hot (CI run; the row has no value, the ss_cold run timed out); crossings: -6874 MOhm at sf, -1294 at ff_hot_hp (CI run) | open (signoff/pending) |
 | C4-2 | \|Gm\| 1.70-1.95x its 1 MHz value near 40-56 MHz | medium | each loop damped at its own node (C_K, C_K2, Zobels on both inputs); C_lead resized against the locked 10 MHz row; a flat Gm was not reached (docs/failures.md: Cd 14, units at L 3, C_lead 21-32) | gm bench, gm_flat row of signoff/isemo.toml and isemo_crossings.toml | 1.64-1.67x over the corners, 1.61-1.70x over the crossings (CI run) | open (signoff/pending) |
 | C4-3 | loop margins 34-52 deg, probes from the schematic at 20 uA | high | C_K on K and K2, Zobels on both mirrors' inputs; benches/stab_loops.py builds its probes from the run's own netlist (extracted in CI), every loop at 2, 20 and 50 uA in test mode and in normal mode, row loop_pm (>= 60 deg) | stab bench, loop_pm, every corner | 80 values over the corners, 19 under 60 deg: NMOS D1-G1 (least 50.5 deg at ff_hot), NMOS K at 2 uA in test mode (53.5 deg), K2 (57.9); PMOS D1-G1 66.4-70.2 deg, PMOS K >= 80.5 (CI run, extracted mirrors) | open (signoff/pending) |
 | C4-4 | NMOS D1 follows 2 VTn - \|VTp\| (sf: M1 in triode; ss_hot: tm_rout -13.5 %; top node 88-91 mV below VDD) | high | threshold trim of the three shifts (Iref = (VSG(p) - 2 VGS(lvt))/R2 against I0 from the bias, through Rs), down followers in isolated p-wells; the fixed follower current that the positive loop through bb needs is switched off on an idle side | terr bench rows terr_d1_margin and terr_top_headroom (every corner and crossing); crossings sf, fs; tm at ss_hot | D1 - Vdsat1 (both mirrors) 66-150 mV over the corners, 51-196 mV over the crossings; top nodes >= 188 mV below VDD; terr at sf -0.089..+0.015 % (was +1.737 %), excess phase at sf 9.86 deg (was 22.49); tm_rout -16.3 % at ss_hot, -12.6 % at ff_hot (CI run) | closed at sf and fs; tm_rout open (signoff/pending) |
-| C4-5 | stability run 2 read a 1-3 nA settled change | medium | run 2 is now both pads stepped 50 mV in 1 ns in test mode, judged by each mirror's X ringing (second extremum over the first against X's settled value); without C_K (scratch copy with xck, xck2 and the PMOS xck removed) it reads 34.4 % at tt and 32.7 % at ss_hot, with them 1.63 % and 1.67 % (sim tt, sim ss_hot); K2's loop does not show in run 2 (only loop_pm sees it) | stab bench, stability row | run 2 within 10 % at every corner; run 1 (input step) 47.5-50.8 % (CI run) | run 2 closed; the stability row open on run 1 (signoff/pending) |
+| C4-5 | stability run 2 read a 1-3 nA settled change | medium | run 2 is now both pads stepped 50 mV in 1 ns in test mode, judged by each mirror's X ringing (second extremum over the first against X's settled value); without C_K (scratch copy with xck, xck2 and the PMOS xck removed) it reads 34.4 % at tt and 32.7 % at ss_hot, with them 1.63 % and 1.67 % (sim tt, sim ss_hot); K2's loop does not show in run 2 (only loop_pm sees it) | stab bench, stability row | extracted: run 2 NMOS X 11.1-14.2 %, PMOS X under 0.1 %; run 3 up to 16.7 % (ff_hot); run 1 47.5-50.8 % (CI run): the drawn K loop is less damped than the schematic's | the figure closed (it sees an undamped loop); the stability row open (signoff/pending) |
 | C4-6 | no row sees a circuit fault move a model figure | medium | row model_gm (model.gm_us 90-110 uS, tt); the R_deg fault names it | faults check of signoff/isemo.toml | model.gm_us 57.2 uS with the fault, 99.9 without (sim tt); the CI run: vi_rdeg_narrow caught by model_gm | closed |
 | C4-7 | matched units cancel a linear gradient only and lack equal neighbours | medium | both mirrors redrawn: NMOS matched units as 30 half-width fingers in a 5 x 6 common-centroid map, PMOS as whole units in a 3 x 4 map (half fingers raised mirp_terr at ff_hot from 0.23 % to 0.58 %); every finger with a tap on one side and a finger on the other, a dummy and a tap at each row end, a dummy row above and below | layout scripts, the two analog configurations, terr_mc_n and terr_mc_p | terr_mc_n 2.30 %, terr_mc_p 2.27 % (tt, 50 samples, CI run); mirn_terr -0.088 % worst, mirp_terr -0.195 % worst (CI run, isemo_mirn and isemo_mirp SIGNOFF PASS) | closed |
 | C4-8 | layout/isemo_mirp.py's docstring: 32 R2 units, W 2.5 L 1, a pattern matching nothing | low | docstring rewritten from what the script draws (25 R2 units, the W 2.5 L 2 unit, every pattern checked against a device) | reading the file | - | closed |
-| C4-9 | `make setup main` on a fresh clone stopped: no GDS | low | `main` depends on `layout` and `tmctl` | `make setup main` on a fresh clone with an empty HOME | MAINFIG | MAINSTATUS |
+| C4-9 | `make setup main` on a fresh clone stopped: no GDS | low | `main` depends on `layout` and `tmctl` | `make setup main` on a fresh clone with an empty HOME | `make setup main` in a fresh clone of commit 1c310fd with an empty HOME: every bench ran at tt, rows missed in gm, noise and stab (as signoff/pending), exit 0 |  closed |
 | C4-10 | PMOS D1-G1 loop under 60 deg at every corner and current (review: 33-51 deg) | high | Zobel on the PMOS input (7 x 7 um MIM, res_high_po l 12 to VDD), C1 kept | chain; stab_loops | 64-73 deg (chain, tt, ss_hot, ss_cold, ff_hot, 2-50 uA); P80 values over the corners, 19 under 60 deg: NMOS D1-G1 (least 50.5 deg at ff_hot), NMOS K at 2 uA in test mode (53.5 deg), K2 (57.9); PMOS D1-G1 66.4-70.2 deg, PMOS K >= 80.5 (CI run, extracted mirrors) | closed |
 | C4-11 | C1 alone tops out near 45 deg | high | not used: the Zobel of C4-10 | chain (review) | 45.4 deg at best with C1 15 x 15 (review) | closed by C4-10 |
 | C4-12 | K, K2, NMOS D1-G1, PMOS K met; stab_loops had no K2 probe | low | K2 probe added (broken at x2 wherever a gate sits on it) | stab_loops | K 76-84, K2 77-78 deg (sim tt, schematic); extracted: K 53.5 and K2 57.9 deg at 2 uA in test mode (CI run) | probe closed; the margins as C4-3 |
@@ -92,6 +92,6 @@ breaks them), schematic; **review** marks the reviewer's own scratch runs (schem
 | C4-26 | (found by the CI run of the rework) the drawn shifter nodes add ~5 deg of mirror lag: excess phase 16.78 deg at ss_hot, 13.84 at ss_cold, 12.49 at ff_hot_hp (extracted) against 9.5 at ss_hot on the schematic | high | not mended: traced to the wiring of t1b, IN, d1 and the other shifter nodes (docs/failures.md); C_lead no longer helps beyond 25 x 25 (15.4 deg at 32 x 32); the shifters' nodes need a compact layout | gm bench, excess_phase row, every corner and crossing | as in the case (CI run) | open (signoff/pending) |
 
 C3-1 (the sf crossing) is closed by C4-4's trim: terr at sf -0.089..+0.015 %, excess phase 9.86
-deg (CI run). C3-5 is now the gm_flat row (C4-2). The first CI run of the rework took 62 minutes
+deg (CI run). C3-5 is now the gm_flat row (C4-2). The CI runs of the rework took 62 and 55 minutes
 on 8 cores (the tm and rout benches at ss_cold, whose operating points fell back to ngspice's
 transient solution, and the crossings at 36 minutes), over the 30 minutes aimed at.
