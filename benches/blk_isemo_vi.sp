@@ -31,7 +31,7 @@ vcm cm 0 0.85
 vdif d 0 dc 0 ac 1 sin(0 0.15 1meg)
 ep sp cm d 0 0.5
 en sn cm d 0 -0.5
-* 100 Ohm res_high_po_5p73 (l = 0.5 um, 101 Ohm at tt) in each lead; vip reads the INP current
+* 100 Ohm res_high_po_5p73 (l = 0.5 um, 101 Ohm at tt) in each input; vip reads the INP current
 xrp sp inpr 0 sky130_fd_pr__res_high_po_5p73 l=0.5
 vip inpr inp 0
 xrn sn inn 0 sky130_fd_pr__res_high_po_5p73 l=0.5

@@ -19,7 +19,7 @@ xdb LDB LDB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 
 .ends isemo_load
 
 * isemo_src: the differential source's real impedance, 100 Ohm res_high_po_5p73 (l = 0.5 um,
-* 101 Ohm at tt) in each input lead.
+* 101 Ohm at tt) in series with each input.
 .subckt isemo_src SP SN INP INN VSS
 xrp SP INP VSS sky130_fd_pr__res_high_po_5p73 l=0.5
 xrn SN INN VSS sky130_fd_pr__res_high_po_5p73 l=0.5

@@ -4,7 +4,7 @@ ISEMO noise: input-referred noise, 1 kHz to 30 MHz, from .noise
 * ==================================================================================================
 * Normal mode; the outputs go into noiseless 0.85 V sources (vop, von) and the differential
 * output current I(vop) - I(von) is turned into a voltage by noiseless CCVS (1 kOhm each).
-* The input is one source vid in series with INP's 100 Ohm lead, so the gain that .noise uses
+* The input is one source vid in series with INP's 100 Ohm series resistor, so the gain that .noise uses
 * to refer the output to the input is this same bench's 2 Gm x 1 kOhm.
 * vn_uv: input-referred rms over 1 kHz-30 MHz. ngspice's dec 20 sweep ends on its last grid
 * point, 28.2 MHz, so the stretch to 30 MHz is added at that point's density. Also printed: the
@@ -18,7 +18,7 @@ ISEMO noise: input-referred noise, 1 kHz to 30 MHz, from .noise
 * noise1.raw; the post command (isemo.measure noise-split) integrates each over 1 kHz-30 MHz as
 * vn_uv is integrated and prints noise_pct_BLOCK, each block's share of the output noise power in
 * percent: mirn and mirp (both mirrors of each type), the V-I's pair, R_deg, followers (with
-* their sinks) and tail, bias, switches, the source's 100 Ohm leads, other; and, where the
+* their sinks) and tail, bias, switches, the source's 100 Ohm series resistors, other; and, where the
 * mirror's devices carry their schematic names, noise_pct_mirn_m1 and noise_pct_mirp_m1 (M1 of
 * both mirrors of that type). No row judges these.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt

@@ -3,7 +3,7 @@ ISEMO stab: overshoot after input, output and tester steps, and loop margins
 * stab.sp: overshoot after input, output and tester steps; IAFCM loop margins (stab_loops)
 * ==================================================================================================
 * Run 1, normal mode: INP and INN step by +-25 mV (50 mV differential, 5 ns edges, through
-* their 100 Ohm leads) at 3 us; I(OUTP) and I(OUTN) into isemo_load (2 pF, next stage,
+* their 100 Ohm series resistors) at 3 us; I(OUTP) and I(OUTN) into isemo_load (2 pF, next stage,
 * 10 kOhm to 0.85 V). Run 2, test mode, ITA = ITB = 20 uA: PADP and PADN step 0.85 -> 0.90 V
 * (1 ns edge) at 3 us, which steps both output nodes through PP and PN; the regulated node X of
 * each mirror (NMOS_A, NMOS_B, PMOS_A, PMOS_B) is read. Run 3, test mode: ITA steps 20 -> 25 uA

@@ -23,7 +23,7 @@ ISEMO stab loops: return ratio and phase margin of each IAFCM loop, normal and t
 * isemo.measure takes Tv = -v(r)/v(f) from run V and Ti = i_r/i_f from run I and gives the phase
 * margin at the loop's unity-gain frequency. The rest of the cell (bias, V-I, NMOS_B, PMOS_B,
 * switches) is the run's cells.spice, as the stab run.
-* States: nm, stab run 1's DC state (normal mode, inputs at 0.85 V through the 100 Ohm leads,
+* States: nm, stab run 1's DC state (normal mode, inputs at 0.85 V through the 100 Ohm series resistors,
 * outputs into isemo_load); tm2u, tm20u, tm50u, test mode (TM high) with the tester currents
 * ITA = ITB = 2, 20 and 50 uA into the NMOS mirrors' inputs (PMOS_A takes NMOS_A's OUT2), pads
 * at 0.85 V. lp_dg1_n_mv, lp_dg1_p_mv: G1 of the probe copy against G1 of the other side's

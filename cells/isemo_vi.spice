@@ -95,7 +95,7 @@ xmt6 SC VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=
 xmt7 SC VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmt8 SC VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* C_lead across R_deg: its zero 1/(2 pi R_deg C_lead) gives lead at 10 MHz (the pole sits
+* C_lead across R_deg: its zero 1/(2 pi R_deg C_lead) gives phase advance at 10 MHz (the pole sits
 * (1 + gm1*R_deg/2) times higher). 25 x 25 um (about 1.25 pF): zero near 13 MHz with the 10.1 kOhm
 * R_deg. It takes back the lag of the damped mirrors (their Zobels hold the D1-G1 loops near 60
 * deg, at a crossover of 40-100 MHz): excess phase 6.4 deg at tt and 9.5 at ss_hot (gm bench,
@@ -110,7 +110,7 @@ xclead SP SN sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 * passives low; thd bench, schematic). Its linear part takes 5.7 uS of Gm back, and the V-I
 * alone goes from -45.3 to -52.5 dBc at tt (benches/blk_isemo_vi.sp with and without the copy).
 * The copy is left about 20% short of the pair's static cubic at tt, since at 1 MHz the pair's
-* third harmonic has a part in quadrature (C_lead's lead at 3 MHz) that no static copy cancels;
+* third harmonic has a part in quadrature (C_lead's phase advance at 3 MHz) that no static copy cancels;
 * the in-phase rest keeps the model's quasi-static THD within 1 dB of the transistors'.
 * W/L 8/0.5: half the pair's current density, deeper in weak inversion; its 4 um^2 mismatch
 * only offsets the copy's 0.38 uA.

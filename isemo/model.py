@@ -28,9 +28,9 @@ cell at the same corner), and is referred to the differential input by that 2 Gm
 
 S_vi is the V-I's own input-referred density, the 2 counts the two sides' uncorrelated chains.
 The mirrors' T(f) (which peaks with their D1-G1 loops) acts on the signal and on their noise
-alike and drops out; the V-I's g(f) (which rises with C_lead's lead) lifts the signal only, so
+alike and drops out; the V-I's g(f) (which rises with C_lead's phase advance) lifts the signal only, so
 the mirror noise is divided by g(f), not by the low-frequency Gm / 2. Left out: the source's
-two 100 Ohm leads and the series switches, 0.26% of the cell's output noise power (noise bench,
+two 100 Ohm series resistors and the series switches, 0.26% of the cell's output noise power (noise bench,
 tt, schematic). The bias's noise reaches both sides alike and cancels in the differential
 output (0.00% there); the side run's own bias copy gives 0.28% of that run's noise power (the
 side run with a noise summary, by hand, tt, schematic), which the model keeps.

@@ -78,7 +78,7 @@ def test_noise_integral_and_dr():
 
 
 def test_mirror_noise_is_referred_by_g_at_each_frequency():
-    """g(f) = g0 sqrt(1 + (f/fz)^2) (a lead): the mirror term is S_mir / (2 g0^2 (1 + (f/fz)^2)),
+    """g(f) = g0 sqrt(1 + (f/fz)^2) (a zero): the mirror term is S_mir / (2 g0^2 (1 + (f/fz)^2)),
     whose integral over the band is S_mir fz (atan(f2/fz) - atan(f1/fz)) / (2 g0^2)."""
     f = np.geomspace(1e3, 31.6e6, 601)
     g0, fz, s_mir = 50e-6, 10e6, (2e-12) ** 2

@@ -84,7 +84,7 @@ missed). Figures are schematic unless marked; each names the run that made it.
   (`signoff sim signoff/isemo.toml thd --corner C --schematic` and isemo_crossings.toml). A
   1.0 uA copy tail reached -47.8 dBc at ss_cold_lp, but the model's quasi-static THD then sat
   1.94 dB under the transistors' (model_thd row: +-2 dB): a quadrature part of HD3 from C_lead's
-  lead at 3 MHz that a static copy cannot cancel; at 0.77 uA the gap is -0.93 dB. Noise at tt
+  phase advance at 3 MHz that a static copy cannot cancel; at 0.77 uA the gap is -0.93 dB. Noise at tt
   213.3 -> 210.6 uV, idd 0.432 -> 0.445 mA (schematic).
 
 ## NMOS mirror (isemo_mirn)
@@ -158,7 +158,7 @@ missed). Figures are schematic unless marked; each names the run that made it.
   freed by lower-VGS or degenerated mirror units, or a replica servo.
 
 - **|Gm| not flat (review case C3-5; not mended).** |Gm| is 1.072x its 1 MHz value at 10 MHz,
-  1.566x at 30 MHz and peaks at 187.8 uS near 52 MHz (tt, extracted, CI run): C_lead's lead
+  1.566x at 30 MHz and peaks at 187.8 uS near 52 MHz (tt, extracted, CI run): C_lead's phase advance
   meets the 10 MHz phase by a magnitude peak. Tried, each alone on a copy of the cells (`signoff
   sim ... gm --corner tt|ss_hot --schematic`; baseline 7.85 / 10.06 deg, 10 MHz ratio 1.055 /
   1.111, peak 167 uS at 65 MHz / 130 uS at 34 MHz): (1) the NMOS down-followers' current +50%
@@ -288,7 +288,7 @@ BENCH --corner C --schematic` on a copy of the project with the variant's cells.
 - **C_lead against the locked 10 MHz phase.** With the damped mirrors, C_lead 21 x 21 gave 13.1
   deg at ss_hot; 23 x 23 11.0 deg; 25 x 25 9.5 deg with |Gm| 1.59x its 1 MHz value (cell). Taken:
   24 x 24. The project's gm_flat row (<= 1.10) stays open: three attempts above (Cd 14, L 3
-  units, the damped mirrors with a larger C_lead) show that C_lead's lead cannot buy the phase
+  units, the damped mirrors with a larger C_lead) show that C_lead's phase advance cannot buy the phase
   without the peak while each D1-G1 loop needs its Zobel for 60 deg.
 - **The drawn shifter adds ~5 deg of mirror lag (extracted).** The clean-clone CI run of the
   reworked cells read 16.78 deg of excess phase at ss_hot and 13.84 at ss_cold (9.5 and 9.3 on the
@@ -297,7 +297,7 @@ BENCH --corner C --schematic` on a copy of the project with the variant's cells.
   of isemo_mirn taken out of its extracted netlist, 16.4 deg. Node by node, t1b (88 fF) takes
   2.5 deg, IN and d1 ~1 deg each, t1 0.3; the NMOS cell has 1376 fF of wiring, most of it on the
   shifters' nodes (t1 139 fF, g1 110, t1b 88, t2/t3/t2b/t3b 64-80). Tried on the extracted
-  netlist: C_lead 28 x 28 and 32 x 32 (15.5 and 15.4 deg at ss_hot, |Gm| 1.79-1.95x: the lead no
+  netlist: C_lead 28 x 28 and 32 x 32 (15.5 and 15.4 deg at ss_hot, |Gm| 1.79-1.95x: the phase advance no
   longer reaches 10 MHz); trim bypass MIMs 30 x 30 and 12 x 12 (-2 deg, but the D1-G1 margin
   falls to 51-56 deg); 0.7 uA more in each up follower and 10 uA more in the down followers
   (margin +5 to +8 deg, lag unchanged); Cd 10 with those (-4 deg, margin 46-50 deg). Not mended:
