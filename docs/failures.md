@@ -283,6 +283,17 @@ BENCH --corner C --schematic` on a copy of the project with the variant's cells.
   gain ~0.4 at 2 uA, 74-83 deg there.
   Result (chain): D1 - Vdsat1 56-141 mV at 2-50 uA over tt, sf, fs, ss_hot, ss_cold, ff_hot
   (was -65 to +258 mV), top nodes >= 211 mV below VDD, X - D1 within 9 mV.
+- **Idle side leaked into the test-mode reading.** With the followers' fixed current always on,
+  an idle side's Vsh rose and its M2 leaked 8 nA at ss_hot (mirror alone, IN = 0, schematic):
+  tm_terr read -0.58 points at 2 uA on ss_hot (sim ss_hot, schematic; limit 0.2). Fix: the fixed
+  current is switched by su through xpsw (off while a side is idle): 0.4 nA, as the landed cell;
+  tm_terr -0.035 points worst (CI run of 8c9e36c, extracted).
+- **Operating points by transient fallback (extracted only).** In the CI run of 8c9e36c the gm,
+  idd, noise and rout benches (and others) found their operating point only after source
+  stepping failed and ngspice's transient op took over, at every corner; the same benches on the
+  schematic (sim tt, --schematic) needed no fallback. No node of the extracted mirror netlists
+  has a single device terminal or gates alone; the cause is not found, and the rout bench at
+  ss_cold does not finish within signoff's 30 minutes.
 - **idd at the row's edge.** K2 and the trim took idd to 0.4979 mA at tt (limit 0.5; idd bench,
   cell). Fix: PMOS damping sinks 7 -> 4 (see above): 0.4837 mA.
 - **C_lead against the locked 10 MHz phase.** With the damped mirrors, C_lead 21 x 21 gave 13.1
