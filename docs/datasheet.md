@@ -75,7 +75,7 @@ The cell is specified, and every row below judged, within these conditions.
 | process | tt, ss, ff; sf and fs at the crossings | res_high_po and cap_mim_m3_1 at their own high and low corners |
 | input common mode | 0.85 V | the output common mode of the stage before |
 | differential input | up to 300 mVpp at 1 MHz | the THD row's amplitude |
-| output voltage | 0.5 to 1.2 V | the output window of the rout row |
+| output voltage | 0.5 to 1.2 V | the output window of the rout row. The thd row is met in the output load below, where the outputs swing about 0.85 V, and fails at ss_cold with a larger swing or with the outputs swinging toward the top of this window. |
 | output load (each) | 2 pF cap_mim_m3_1, the next stage's input (an isemo_vi input) and 10 kOhm res_high_po to 0.85 V | the filter's damping; every whole-cell bench (benches/isemo_load.spice) |
 | source impedance | 100 Ohm in series with each input | benches/isemo_load.spice |
 | trim | none | |
@@ -144,7 +144,8 @@ What each row measures, and how:
 - **gm_typ, gm_corners**: Gm = dI(OUTP)/d(VINP - VINN) at 1 MHz, .ac of the whole cell in its
   load, the output current read in the load (benches/gm.sp). **excess_phase**: -arg Gm at 10 MHz.
 - **thd**: THD of I(OUTP) - I(OUTN) for a 300 mVpp differential 1 MHz sine, 4 periods after 2 us,
-  FFT (benches/thd.sp, isemo.measure thd).
+  FFT (benches/thd.sp, isemo.measure thd). The row is judged in the output load of section 3, where
+  the outputs swing about 0.85 V.
 - **noise**: input-referred noise, 1 kHz to 30 MHz, .noise of the whole cell, each frequency
   referred by its own gain (benches/noise.sp).
 - **idd**: supply current at 1.8 V, tt (benches/idd.sp).

@@ -95,3 +95,9 @@ C3-1 (the sf crossing) is closed by C4-4's trim: terr at sf -0.089..+0.015 %, ex
 deg (CI run). C3-5 is now the gm_flat row (C4-2). The CI runs of the rework took 62 and 55 minutes
 on 8 cores (the tm and rout benches at ss_cold, whose operating points fell back to ngspice's
 transient solution, and the crossings at 36 minutes), over the 30 minutes aimed at.
+
+## Findings of later reads and runs (F-n)
+
+| id | finding | covered by | status |
+|---|---|---|---|
+| F-1 | Datasheet section 3 implied the thd row holds over the whole 0.5-1.2 V output window; it holds in the documented load, and misses at ss_cold with larger or higher output swings. | datasheet sections 3 and 4 (words only) | closed |
