@@ -7,7 +7,7 @@
 
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
-BENCHES = gm thd noise idd rout terr tm stab startup psr
+BENCHES = gm thd noise idd rout terr tm stab startup release psr
 CONFIGS = $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(CONFIGS))
 
@@ -62,7 +62,7 @@ pending:
 	@echo "== signoff/pending: every row not yet met and every part not yet built"; cat signoff/pending
 
 # The crossings that the specification's ranges allow and the four sign-off corners do not visit
-# (signoff/isemo_crossings.toml: sf, fs, ff_hot_lv, ss_cold_lp, ff_hot_hp, ss_cold_hv): the short
+# (signoff/isemo_crossings.toml: sf, fs, ff_hot_lv, ff_cold_lv, ss_cold_lp, ff_hot_hp, ss_cold_hv): the short
 # whole-cell benches once at each, with the drawn mirrors extracted, on their own while working.
 # `make signoff` (CI) runs the same configuration among the others, so every crossing stays a
 # row. Reports go to build/crossings; docs/crossings.md holds the figures. Exits 1 while a

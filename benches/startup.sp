@@ -1,17 +1,19 @@
 ISEMO startup: bias and mirror start-up after a supply ramp
 * ==================================================================================================
-* startup.sp: bias and mirror start-up after a supply ramp (10 us and 1 ms), and the dead-state op
+* startup.sp: start-up after a supply ramp (10 us, 1 ms and 1 us), judged against the working op
 * ==================================================================================================
-* Normal mode, inputs at 0.85 V, outputs into isemo_load. VDD (and the load's own supply) ramp
-* from 0 to vdd in 10 us (run 1) and in 1 ms (run 2). Judged from the ramp's end: the DUT's
-* supply current within 2% of its final value (every bias branch: bias, tails, followers,
-* mirrors and their loops); each output current within 0.4 uA (2% of the 20 uA bias) of its
-* final value, which shows that all four mirrors run (a dead mirror leaves 20 uA on its output);
-* the tails are inside the DUT's supply current. The post command
-* (isemo.measure settle) prints t_settle_us for each, from files su1_*.dat and su2_*.dat.
-* First, an operating point started with every mirror's K at 0 V (.nodeset, the dead state of
-* DR-3) at the full supply: k_*_v print where each K ends and op_outp_ua/op_outn_ua the output
-* currents (about 0 when all four mirrors run; about +-20 uA when one is dead).
+* Normal mode, inputs at 0.85 V, outputs into isemo_load. First the working operating point of
+* this netlist at this corner (.op, with .nodeset on every mirror's loop nodes at running values,
+* so that Newton starts on the working side): idd_op_ua, the output currents op_outp_ua and
+* op_outn_ua, and every mirror's K (k_*_v: about 1 V NMOS and 0.5 V PMOS when all four run).
+* Then VDD (and the load's own supply) ramps from 0 with no initial condition (uic): in 10 us
+* (run 1) and in 1 ms (run 2). Each run writes the DUT's supply current and the two output currents,
+* each beside its value at that operating point; the post command (isemo.measure settle --paired)
+* prints t_settle_us, from the ramp's end to the last time the signal is outside 2% of the op's
+* supply current (0.4 uA, 2% of the 20 uA bias, for each output current). A cell still outside
+* at the end of the record prints the record's length after the ramp, a lower bound that fails.
+* Run 3: a 1 us ramp, then late_idd_pct, the supply current 100 us after the ramp against the op's
+* (a dead mirror leaves 0.35 to 0.9 of it).
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/isemo.spice
 .include isemo_load.spice
@@ -44,7 +46,11 @@ rpadn padn vref 100meg
 vap outp lp 0
 van outn ln 0
 xload lp ln vref vddl 0 isemo_load
-.nodeset v(xdut.xmn_a.k)=0 v(xdut.xmn_b.k)=0 v(xdut.xmp_a.k)=0 v(xdut.xmp_b.k)=0
+* running values (tt op): NMOS G1 0.75, K and K2 1.0, bb 1.0; PMOS G1 1.0, K 0.5, b 0.5
+.nodeset v(xdut.xmn_a.g1)=0.75 v(xdut.xmn_a.k)=1.0 v(xdut.xmn_a.k2)=1.0 v(xdut.xmn_a.bb)=1.0
+.nodeset v(xdut.xmn_b.g1)=0.75 v(xdut.xmn_b.k)=1.0 v(xdut.xmn_b.k2)=1.0 v(xdut.xmn_b.bb)=1.0
+.nodeset v(xdut.xmp_a.g1)=1.0 v(xdut.xmp_a.k)=0.5 v(xdut.xmp_a.b)=0.5
+.nodeset v(xdut.xmp_b.g1)=1.0 v(xdut.xmp_b.k)=0.5 v(xdut.xmp_b.b)=0.5
 
 .control
 set num_threads=1
@@ -54,23 +60,44 @@ let kna = v(xdut.xmn_a.k)
 let knb = v(xdut.xmn_b.k)
 let kpa = v(xdut.xmp_a.k)
 let kpb = v(xdut.xmp_b.k)
-let iop = i(vap) * 1e6
-let ion = i(van) * 1e6
+let iop = -i(vdd)
+let iopp = i(vap)
+let iopn = i(van)
+set rdd = "$&iop"
+set rop = "$&iopp"
+set ron = "$&iopn"
+let iop_ua = iop * 1e6
+let iopp_ua = iopp * 1e6
+let iopn_ua = iopn * 1e6
 echo "k_mirn_a_v = $&kna"
 echo "k_mirn_b_v = $&knb"
 echo "k_mirp_a_v = $&kpa"
 echo "k_mirp_b_v = $&kpb"
-echo "op_outp_ua = $&iop"
-echo "op_outn_ua = $&ion"
+echo "idd_op_ua = $&iop_ua"
+echo "op_outp_ua = $&iopp_ua"
+echo "op_outn_ua = $&iopn_ua"
 tran 10n 40u 0 20n uic
 let idd = -i(vdd)
-wrdata su1_idd.dat idd
-wrdata su1_out.dat i(vap) i(van)
+let rdd_v = 0 * idd + $rdd
+let rop_v = 0 * idd + $rop
+let ron_v = 0 * idd + $ron
+wrdata su1_idd.dat idd rdd_v
+wrdata su1_out.dat i(vap) rop_v i(van) ron_v
 alterparam tramp=1m
 reset
 tran 1u 1.04m 0 0.2u uic
 let idd = -i(vdd)
-wrdata su2_idd.dat idd
-wrdata su2_out.dat i(vap) i(van)
+let rdd_v = 0 * idd + $rdd
+let rop_v = 0 * idd + $rop
+let ron_v = 0 * idd + $ron
+wrdata su2_idd.dat idd rdd_v
+wrdata su2_out.dat i(vap) rop_v i(van) ron_v
+alterparam tramp=1u
+reset
+tran 50n 102u 0 50n uic
+let idd = -i(vdd)
+meas tran idd_late find idd at=101u
+let late = 100 * (idd_late - $rdd) / $rdd
+echo "late_idd_pct = $&late"
 .endc
 .end

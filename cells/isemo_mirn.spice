@@ -309,22 +309,22 @@ xck  k  VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xck2 k2 VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * --- start-up on K (DR-3) -----------------------------------------------------------------------
-* Dead state: K low, M5D off, bb carries nothing (the shifters run on their floors, so G1 is
-* right). xms, a small nfet_01v8 copy on G1, then pulls ~1 uA (at 20 uA) out of bb through xmw,
-* and M5C returns it into K. Being a copy of the input (and of higher VT than the lvt mirror),
-* it gives an idle side (IN = 0, G1 ~0.2 V) next to nothing. xmdet pulls su low once K exceeds
-* ~0.45 V (K runs at X + VGS3 >= 0.6 V from 2 uA), so xmw is off (VGS = 0, pA). Idle cost: the
-* ~90 nA pull-up of su. The detector is taken against VSS: one whose source sat on X would add
-* its current to M2's.
-xms  sd g1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Dead state: K low, M5D off, bb near VDD and carrying nothing. xms, an lvt copy of M1 at 1/19 of
+* its W/L, pulls Iin/19 out of bb through xmw (~1 uA at 20 uA in) and M5C returns it into K: bb's
+* ~1.8 pF of gates falls by a VT in ~1.5 us. A copy of the input, it gives an idle side (IN = 0)
+* only M1's leak / 19. xmdet pulls su low once K exceeds ~0.45 V (K runs at X + VGS3 >= 0.6 V
+* from 2 uA), so xmw is off (VGS = 0, pA). Idle cost: the ~90 nA pull-up of su. The detector is
+* taken against VSS: one whose source sat on X would add its current to M2's.
+xms  sd g1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmw  bb su sd VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmpu su VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmdet su k VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* D1-G1 dead state (DR-3, in .op too): with G1 at 0, M1 off and D1 pulled up by the input, the
-* pfet followers are off and nothing lifts G1. xmcl lifts G1 whenever D1 rises above G1 by a VT;
-* running, D1 sits Vsh below G1, so it is off (VGS <= -0.2 V, fA).
-xmcl VDD d1 g1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* D1-G1 dead state (DR-3): D1 at VDD, M1 off, the shifter's top low (bb dead, su high) and G1
+* held down by the six VBN sinks (30 uA at tt, ~40 uA at ff 0 C). xmcl lifts G1 whenever D1 rises
+* above G1 by a VT; lvt W 1 L 0.5 out-pulls the sinks at ff, 1.71 V, 0 C (G1 to ~0.5 V, where M1
+* takes the input current). Running, D1 sits Vsh below G1 (idle: 0.2 V): off, pA.
+xmcl VDD d1 g1 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * xmjc caps IN at VDD + 0.6 V (an off pfet whose drain junction, p+ on IN in the VDD well,
 * conducts there), so that an ideal input current source cannot drive IN to kilovolts in .op,

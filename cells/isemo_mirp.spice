@@ -227,6 +227,10 @@ xrun run vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=
 xrunn run su vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsws sws run vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xswx swx run vss vss sky130_fd_pr__nfet_01v8 w=2.86 l=0.5 ad=0.8294 as=0.8294 pd=6.3 ps=6.3
+* IN-G1 dead state (DR-3): G1 at VDD, M1 off, while the NMOS mirror pulls IN down; A is off, su
+* has switched the fixed sinks off, and only the ~20 nA floor would bring G1 (~2 pF) down: ~20 us.
+* xpcl pulls G1 down whenever IN falls a |VTp| below it. Running, G1 sits Vsh below IN: off, fA.
+xpcl vss in g1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xfl1a g1 vbn fl1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xfl1b fl1 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xfl2a gk vbn fl2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

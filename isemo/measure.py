@@ -6,7 +6,7 @@ bench's post command runs this module, which reads the file and prints figures a
 (MeasureError, exit status 2): a figure is never printed from data that was not read.
 
     python3 -m isemo.measure thd FILE --f0 1e6 [--periods 4] [--name thd_db]
-    python3 -m isemo.measure settle FILE --t0 10e-6 [--tol 0.02 | --band 0.4e-6] [--name t_settle_us]
+    python3 -m isemo.measure settle FILE --t0 10e-6 [--tol 0.02 | --band 0.4e-6] [--paired] [--name t_settle_us]
     python3 -m isemo.measure overshoot FILE --t0 3e-6 [--name overshoot_pct]
     python3 -m isemo.measure ring FILE --t0 3e-6 [--name overshoot_pct]
     python3 -m isemo.measure flatness FILE --ref 1e6 --at 10e6 20e6 30e6 --to 100e6 [--name gm]
@@ -155,11 +155,14 @@ def slope(x, y):
     return float(np.polyfit(x, y, 1)[0])
 
 
-def settle_time(t, y, t0, tol, final=None, band=None):
+def settle_time(t, y, t0, tol, final=None, band=None, open_end=False):
     """Time after t0 until y stays within tol (a fraction) of its final value; 0 if it never leaves.
 
-    The final value is the last sample unless given. The band is tol * |final|, or `band`
-    (absolute) where given, for a signal whose final value is near zero.
+    The final value is the last sample unless given (a start-up is judged against the working
+    operating point, never against the run's own end, where a dead cell sits). The band is
+    tol * |final|, or `band` (absolute) where given, for a signal whose final value is near zero.
+    A signal still outside the band at the end of the record is an error, or, with open_end,
+    gives the record's length after t0: a lower bound.
     """
     final = y[-1] if final is None else final
     band = tol * abs(final) if band is None else band
@@ -173,6 +176,8 @@ def settle_time(t, y, t0, tol, final=None, band=None):
         return 0.0
     last = np.nonzero(outside)[0][-1]
     if last == len(t) - 1:
+        if open_end:
+            return float(t[-1] - t0)
         raise MeasureError("the signal is still outside the band at the end of the record")
     return float(t[last + 1] - t0)
 
@@ -429,6 +434,8 @@ def main(argv=None):
     p.add_argument("--tol", type=float, default=0.02)
     p.add_argument("--band", type=float, help="an absolute band, in the signal's unit, in place of --tol")
     p.add_argument("--name", default="t_settle_us")
+    p.add_argument("--paired", action="store_true",
+                   help="value columns come in pairs (signal, its reference): each signal is judged against its reference's value, not its own last sample; a signal still outside at the end prints the record's length after t0, a lower bound")
     p = sub.add_parser("overshoot", help="overshoot of each value column, in percent")
     p.add_argument("file")
     p.add_argument("--t0", type=float, required=True)
@@ -489,8 +496,19 @@ def main(argv=None):
             for y in columns.T:
                 print(f"{args.name} = {ring_pct(t, y, args.t0):.4f}")
         elif args.what == "settle":
-            for y in columns.T:
-                print(f"{args.name} = {settle_time(t, y, args.t0, args.tol, band=args.band) * 1e6:.4f}")
+            if not args.paired:
+                for y in columns.T:
+                    print(f"{args.name} = {settle_time(t, y, args.t0, args.tol, band=args.band) * 1e6:.4f}")
+            elif columns.shape[1] % 2:
+                raise MeasureError(f"--paired needs value columns in (signal, reference) pairs; the file has {columns.shape[1]}")
+            else:
+                for y, ref in zip(columns.T[0::2], columns.T[1::2]):
+                    if np.ptp(ref) > 1e-9 * max(abs(ref[0]), 1e-30):
+                        raise MeasureError("a reference column is not constant: it must hold the operating point's value")
+                    value = settle_time(t, y, args.t0, args.tol, final=ref[0], band=args.band, open_end=True)
+                    if value == t[-1] - args.t0 and abs(y[-1] - ref[0]) > (args.band or args.tol * abs(ref[0])):
+                        print(f"isemo.measure: still outside the band at the end of the record; {value * 1e6:.4f} us is a lower bound", file=sys.stderr)
+                    print(f"{args.name} = {value * 1e6:.4f}")
         else:
             for y in columns.T:
                 print(f"{args.name} = {overshoot_pct(t, y, args.t0):.4f}")

@@ -364,11 +364,12 @@ def kit_cells(text, netlist):
     return "\n".join(subcircuit(library, name) for name in missing)
 
 
-def whole_cell(folder, bench):
+def whole_cell(folder, bench, text=None, name=None):
     """Run benches/BENCH.sp, the whole cell's deck, at this corner: its lines but the title,
     .lib, .include, .end and .param vdd (the header sets the corner's models and supply), after
-    the top level, the bench's fixtures and the kit cells they use. Returns the log."""
-    deck = (ROOT / "benches" / f"{bench}.sp").read_text()
+    the top level, the bench's fixtures and the kit cells they use. text, where given, stands for
+    the deck's own (a copy with one line changed), and name for the run's file names. Returns the log."""
+    deck = text if text is not None else (ROOT / "benches" / f"{bench}.sp").read_text()
     body = "\n".join(line for line in deck.split("\n")[1:]
                      if not re.match(r"(?i)^\s*\.(lib|include|end\b|param\s+vdd\s*=)", line))
     top = subcircuit(ROOT / "cells" / "isemo.spice", "isemo")
@@ -377,7 +378,7 @@ def whole_cell(folder, bench):
     if not netlist.is_file():
         raise ModelError("SIGNOFF_NETLIST names no file: run the model through signoff")
     cells = kit_cells(fixtures, netlist.read_text())
-    return run_deck(folder, bench, f"{top}\n{fixtures}\n{cells}\n{body}")
+    return run_deck(folder, name or bench, f"{top}\n{fixtures}\n{cells}\n{body}")
 
 
 def transistor_thd(folder):

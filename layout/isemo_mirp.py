@@ -5,7 +5,7 @@ where each goes (the counts and sizes below are the cell's now). Rows, bottom to
 its met2 channels under and over it), ordered so that IN (D1) and x, the nodes that set the
 mirror's lag at 10 MHz, stay within a few rows:
   pbias      the reference's pfets (xrpu, xrps on q, the diode xrpd and its copy xrpc0), the
-             start-up and idle-gate pull-ups xspu, xrun
+             start-up and idle-gate pull-ups xspu, xrun, the dead-state pull-down xpcl
   nbias      the reference's nfets (xrf, xrnd), the start-up switch xsu, the idle gate xrunn
              and its switches xsws, xswx, the floor stacks xfl1a-b, xfl2a-b (nfet L 15)
   res        R2 (25 units in series), R1x (7 in series), R1, all res_high_po_0p35 l 8.5, and
@@ -65,7 +65,7 @@ def main(schematic=f"cells/{CELL}.spice", gds=f"build/gds/{CELL}.gds"):
     ports, devices = read_cell(schematic, CELL)
     devs = Devices(devices)
     rows = []
-    rows.append(Row([element(d) for d in devs.take(r"xrpu", r"xrps", r"xrpd", r"xrpc\d*", r"xspu", r"xrun")], "pbias"))
+    rows.append(Row([element(d) for d in devs.take(r"xrpu", r"xrps", r"xrpd", r"xrpc\d*", r"xspu", r"xrun", r"xpcl")], "pbias"))
     nbias = devs.take(r"xrf", r"xrnd", r"xsu", r"xrunn", r"xsws", r"xswx", r"xfl.*")
     rows += rows_of([element(d) for d in nbias], WIDTH)
     res = (chain(devs.take(r"xr2_\d+")) + chain(devs.take(r"xr1x\d+"))

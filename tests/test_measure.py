@@ -173,6 +173,33 @@ def test_settle_time_fails_when_never_settled():
         measure.settle_time(t, y, 0.5e-6, 0.02, final=5.0)
 
 
+def test_cli_settle_paired_judges_against_the_reference(tmp_path, capsys):
+    """A start-up judged against the operating point's value: a cell that settles to it reads its
+    settling time; one that stays at a third of it (a dead mirror) reads the record's length, a
+    lower bound, never 0; unequal columns in both orders; a reference that moves, a missing
+    reference column, a missing or garbled file fail."""
+    t = np.linspace(0, 40e-6, 40001)
+    live = np.where(t < 10e-6, 0.0, 480e-6 * (1 - np.exp(-(t - 10e-6) / 1e-6)))   # 3.912 us
+    dead = np.where(t < 10e-6, 0.0, 160e-6)                                        # flat, 1/3
+    ref = np.full_like(t, 480e-6)
+    write(tmp_path / "a.dat", t, live, ref, dead, ref)
+    write(tmp_path / "b.dat", t, dead, ref, live, ref)
+    for name, expected in (("a.dat", [3.912, 30.0]), ("b.dat", [30.0, 3.912])):
+        assert measure.main(["settle", str(tmp_path / name), "--t0", "10e-6", "--paired"]) == 0
+        out = capsys.readouterr()
+        values = [float(line.split("=")[1]) for line in out.out.splitlines()]
+        assert values == [pytest.approx(v, abs=2e-3) for v in expected]
+        assert "lower bound" in out.err
+    # the run's own end would have read the dead cell as settled at once
+    assert measure.settle_time(t, dead, 10e-6, 0.02) == 0.0
+    write(tmp_path / "moving.dat", t, live, live)
+    assert measure.main(["settle", str(tmp_path / "moving.dat"), "--t0", "10e-6", "--paired"]) == 2
+    write(tmp_path / "odd.dat", t, live, ref, dead)
+    assert measure.main(["settle", str(tmp_path / "odd.dat"), "--t0", "10e-6", "--paired"]) == 2
+    assert measure.main(["settle", str(tmp_path / "absent.dat"), "--t0", "10e-6", "--paired"]) == 2
+    assert measure.main(["settle", str(CASES / "garbled.dat"), "--t0", "10e-6", "--paired"]) == 2
+
+
 def test_worst_in_both_orders():
     assert measure.worst([0.1, -0.3]) == -0.3
     assert measure.worst([-0.3, 0.1]) == -0.3

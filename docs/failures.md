@@ -314,11 +314,42 @@ BENCH --corner C --schematic` on a copy of the project with the variant's cells.
   (margin +5 to +8 deg, lag unchanged); Cd 10 with those (-4 deg, margin 46-50 deg). Not mended:
   the shifters' nodes need a layout of their own, with the trim's Rs, bypass MIM and current
   units beside the followers; excess_phase is on signoff/pending.
-- **Start-up 23.8 us at ff_hot (extracted; limit 20 us).** Not traced yet. A pull-down on vfx
-  (the switched supply of the followers' fixed current, floating while su is high) moved it by
-  0.1 us and was not kept. The CI run also noted operating points found only by ngspice's
-  transient fallback in the gm, thd, stab and startup benches, and the rout bench at ss_cold did
-  not finish within 30 minutes; the schematic runs at tt noted none.
+- **Start-up 23.8 us at ff_hot (extracted; limit 20 us).** Not traced on its own; with the
+  start-up rework of "Dead states of the mirrors after power-up" below it reads 0 us (extracted,
+  signoff sim at ff_hot). A pull-down on vfx (the switched supply of the followers' fixed current,
+  floating while su is high) had moved it by 0.1 us. The CI run also noted operating points found
+  only by ngspice's transient fallback in the gm, thd, stab and startup benches, and the rout
+  bench at ss_cold did not finish within 30 minutes; the schematic runs at tt noted none.
+
+## Dead states of the mirrors after power-up
+- **The NMOS mirrors stayed dead after power-up at ff, 1.71 V, 0 C, and the start-up bench read
+  the dead cell as settled.** Seen in runs made against the cell (not the project's benches): the
+  supply current at 0.35 of the working operating point's 100 us after a 1 us ramp, Gm 0 uS; the
+  same state through 40 us at ff_hot_lv (first within 2% at 64 us), at sf (99 us), at ff 1.80 V
+  27 C, and with mismatch sample 2 at tt; at ff_hot, mirror A let go from G1 = K = K2 = 0 V
+  stayed dead 500 us. Cause, NMOS: D1 at VDD, the up followers off, bb dead and su high, so
+  nothing fed the shifter's top (t1 at 0.35 V) and the six VBN sinks held G1 at 0.1-0.3 V against
+  xmcl (nfet W 0.42 L 1), which could not lift it; the K start-up (xms, nfet_01v8 W 0.42 L 4 on
+  G1) then drew ~0.1 uA and took ~10 us to pull bb's ~1.8 pF of gates down by a VT. PMOS (found by
+  the new release bench): G1 left at VDD while the NMOS mirror pulled IN down, discharged only by
+  the ~20 nA floor, 0.82 of the op's current for ~20 us. Why the benches passed: isemo.measure
+  settle took the run's last sample as the final value, so a cell dead for the whole run read
+  0 us; DR-3's check was an .op with .nodeset K = 0, which ngspice leaves for the working point.
+  Bench fix: the start-up bench judges each run against the working op of the same netlist and
+  corner (settle --paired; a cell still outside prints the record's length, a lower bound), run 3
+  reads the supply current 100 us after a 1 us ramp (row startup_late), benches/release.py holds
+  each mirror's dead state for the operating point and lets it go (row startup_release), and the
+  crossing ff_cold_lv (ff, 1.71 V, 0 C, passives low) joins signoff/isemo_crossings.toml.
+  Circuit attempts (schematic mirrors, scratch decks; startup = 1 us ramp, release = DC supply):
+  (1) xmcl's source moved from G1 to t1b: the body effect stopped t1b at 0.93 V, G1 at 0.41 V, the
+  cell still dead at ff, 1.71 V, 0 C; (2) xmcl W 4 on G1: start-up within 15 us there, but the
+  NMOS release at ff_hot took 20 us (K start-up) and the PMOS release 20-30 us at every corner;
+  (3) xms as nfet_01v8 W 1 L 1 and a PMOS pull-down xpcl (pfet W 0.42 L 1, gate IN, G1 to VSS):
+  every release and start-up within 10 us but for the NMOS release at ff, 1.71 V, 0 C (15-20 us);
+  (4) taken: xms an lvt copy of M1 at 1/19 of its W/L (Iin/19 into the K start-up at any corner, M1's
+  leak / 19 at idle), xmcl lvt W 1 L 0.5 (the same pull as the W 4 nfet, an eighth of its gate on
+  D1), xpcl kept: every release and start-up within 10 us on the schematic. Extracted: start-up
+  0 us and release 8.4 us at ff_hot (was 23.8 us), 0.68 and 8.5 us at ff_cold_lv (signoff sim).
 
 ## Top level and switches (isemo.spice, isemo_tg, isemo_tmctl)
 - **SOP/SON first sized 20/0.5.** At 50 uA on ss_cold the switch dropped 22.0 mV, over DR-2's
