@@ -233,7 +233,9 @@ def read_steps(run):
     found = {}
     for bench, name in (("stab", "stab1"), ("stab", "stab2"), ("stab", "stab3"), ("startup", "su1_out")):
         data = measure.read_wrdata(bench_dir(run, bench, "tt") / f"{name}.dat")
-        want = 5 if name == "stab2" else 3          # stab2: the four mirrors' X; the others: two currents
+        # stab2: the four mirrors' X; su1_out: each output current beside its working-op value;
+        # the others: two currents
+        want = 5 if name in ("stab2", "su1_out") else 3
         if data.shape[1] != want:
             raise PlotError(f"{name}.dat: {data.shape[1] - 1} value columns where {want - 1} are expected")
         found[name] = data
@@ -379,7 +381,7 @@ def plot_steps(run):
         ax.legend()
     ax = axes[1, 1]
     t, columns = data["su1_out"][:, 0], data["su1_out"][:, 1:]
-    for column, label in zip(columns.T, ("I(OUTP)", "I(OUTN)")):
+    for column, label in zip(columns.T[0::2], ("I(OUTP)", "I(OUTN)")):
         ax.plot(t * 1e6, column * 1e6, label=label)
     ax.set_title("start-up, supply ramped in 10 us (su1_out.dat)")
     ax.set_xlabel("time (us)")

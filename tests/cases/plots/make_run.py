@@ -102,7 +102,8 @@ def write_run(run):
     wrdata(path / "stab2.dat", t, *[[v + 7e-6 * (x >= 3e-6) for x in t] for v in (0.33, 0.33, 1.4, 1.4)])
     path = folder(run, "startup", "tt")
     t = [k * 1e-6 for k in range(41)]
-    wrdata(path / "su1_out.dat", t, [20e-6 * min(x / 10e-6, 1) for x in t], [-20e-6 * min(x / 10e-6, 1) for x in t])
+    wrdata(path / "su1_out.dat", t, [20e-6 * min(x / 10e-6, 1) for x in t], [20e-6] * len(t),
+           [-20e-6 * min(x / 10e-6, 1) for x in t], [-20e-6] * len(t))
 
 
 if __name__ == "__main__":
