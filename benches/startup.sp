@@ -5,7 +5,8 @@ ISEMO startup: bias and mirror start-up after a supply ramp
 * Normal mode, inputs at 0.85 V, outputs into isemo_load. First the working operating point of
 * this netlist at this corner (.op, with .nodeset on every mirror's loop nodes at running values,
 * so that Newton starts on the working side): idd_op_ua, the output currents op_outp_ua and
-* op_outn_ua, and every mirror's K (k_*_v: about 1 V NMOS and 0.5 V PMOS when all four run).
+* op_outn_ua, and every mirror's K (k_*_v: about 1 V NMOS and 0.5 V PMOS when all four run); an
+* op with a mirror's K at its dead-state level is no reference, and the bench fails.
 * Then VDD (and the load's own supply) ramps from 0 with no initial condition (uic): in 10 us
 * (run 1) and in 1 ms (run 2). Each run writes the DUT's supply current and the two output currents,
 * each beside its value at that operating point; the post command (isemo.measure settle --paired)
@@ -27,9 +28,12 @@ ISEMO startup: bias and mirror start-up after a supply ramp
 .option method=gear
 
 .param tramp=10u
-* the DC value serves the operating point below; the transients (uic) start from the PWL's 0 V
-vdd  vdd  0 dc {vdd} pwl(0 0 {tramp} {vdd})
-vddl vddl 0 dc {vdd} pwl(0 0 {tramp} {vdd})
+* k0 = 1 holds the supplies flat at vdd for the operating point below: where Newton fails,
+* ngspice's transient fallback follows the PWL, and a ramp from 0 V would leave it a dead or
+* unpowered point as the reference. The transients (uic, after k0 = 0) ramp from 0 V.
+.param k0=1
+vdd  vdd  0 pwl(0 {k0*vdd} {tramp} {vdd})
+vddl vddl 0 pwl(0 {k0*vdd} {tramp} {vdd})
 vref vref 0 0.85
 vsp sp 0 0.85
 vsn sn 0 0.85
@@ -54,7 +58,7 @@ xload lp ln vref vddl 0 isemo_load
 
 .control
 set num_threads=1
-save i(vdd) i(vap) i(van) v(xdut.xmn_a.k) v(xdut.xmn_b.k) v(xdut.xmp_a.k) v(xdut.xmp_b.k)
+save v(vdd) i(vdd) i(vap) i(van) v(xdut.xmn_a.k) v(xdut.xmn_b.k) v(xdut.xmp_a.k) v(xdut.xmp_b.k)
 op
 let kna = v(xdut.xmn_a.k)
 let knb = v(xdut.xmn_b.k)
@@ -76,6 +80,17 @@ echo "k_mirp_b_v = $&kpb"
 echo "idd_op_ua = $&iop_ua"
 echo "op_outp_ua = $&iopp_ua"
 echo "op_outn_ua = $&iopn_ua"
+* no reference from an op that holds a mirror dead (NMOS K below the start-up detector's 0.45 V,
+* PMOS K within 0.4 V of VDD): a zero reference fails the post command
+let vd = v(vdd)
+if (kna < 0.45) | (knb < 0.45) | (kpa > vd - 0.4) | (kpb > vd - 0.4)
+  echo "startup: the operating point holds a mirror in its dead state (K above): no reference"
+  set rdd = 0
+  set rop = 0
+  set ron = 0
+end
+alterparam k0=0
+reset
 tran 10n 40u 0 20n uic
 let idd = -i(vdd)
 let rdd_v = 0 * idd + $rdd

@@ -147,11 +147,11 @@ On a fresh machine, from the project's root:
 `.ci/run` installs what the project uses and runs `make test`.
 
 While designing, one bench at one corner: `signoff sim signoff/isemo.toml BENCH --corner tt`
-(BENCH: gm thd noise idd rout terr tm stab startup psr devchar; add `--schematic` to simulate
+(BENCH: gm thd noise idd rout terr tm stab startup release psr devchar; add `--schematic` to simulate
 the mirrors from their SPICE instead of their layouts). `make layout` draws both mirrors into
 build/gds/ (needed before any run that simulates them extracted); `make tmctl` runs the flow on
 the test-mode logic and writes its SPICE cell into build/tmctl/ (`make tmctl-update` copies it
-into cells/ after a change of the RTL); `make crossings` runs the six crossings of
+into cells/ after a change of the RTL); `make crossings` runs the seven crossings of
 signoff/isemo_crossings.toml on their own; `make plots` draws docs/plots/ from a whole run's
 folder (RUN=build/signoff/isemo). The README's results table is written by
 `python3 -m isemo.report build/signoff/isemo/spec/values.csv signoff/isemo.limits.toml --config
@@ -167,7 +167,8 @@ signoff/isemo.toml --readme README.md` after a whole run, and the datasheet's by
   netlist of rtl/isemo_tmctl.sv, and the sign-off's rebuilt check holds it to the one that
   `make tmctl` builds in every run.
 - benches/: plain ngspice decks. gm, thd, noise, idd, rout, terr, tm, stab, startup, psr are
-  the sign-off benches (each prints `name = number`); isemo_load.spice holds the bench fixtures
+  the sign-off benches (each prints `name = number`); release.py runs release.sp once for each
+  mirror (a command bench); isemo_load.spice holds the bench fixtures
   (the filter's load of each output, the 100 Ohm source, the control inverters); devchar.sp
   characterises each device type (docs/devchar.md); blk_*.sp are each block's own bench, run by
   hand while designing it.
@@ -188,7 +189,7 @@ signoff/isemo.toml --readme README.md` after a whole run, and the datasheet's by
   the two drawn mirrors simulated from their extracted netlists, the other blocks from their
   SPICE, the rebuilt test-mode cell, and three planted faults: two in the V-I converter, one in
   the logic), the locked isemo.limits.toml,
-  isemo_crossings.toml (the six crossings of the ranges, same rows, mirrors extracted),
+  isemo_crossings.toml (the seven crossings of the ranges, same rows, mirrors extracted),
   isemo_mirn.toml and isemo_mirp.toml (kind analog: DRC, LVS, extraction and one block row each,
   and the layout's planted fault), and pending.
 - docs/: datasheet.md, review.md (the design-review table), failures.md (each design failure,

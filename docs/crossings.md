@@ -3,7 +3,7 @@
 The specification's ranges (process, 1.71-1.89 V, 0-85 C, passives) allow corners that the four
 sign-off corners of signoff/isemo.limits.toml (tt; ss_cold; ss_hot; ff_hot) do not visit:
 the n and p devices apart, fast and hot at low supply, and passives against the transistors.
-signoff/isemo_crossings.toml runs the short whole-cell benches once at each of these six and
+signoff/isemo_crossings.toml runs the short whole-cell benches once at each of these seven and
 judges them by the specification's limits (the same figures as signoff/isemo.toml's rows; this
 configuration includes no limits file, so none of the sign-off corners is added here).
 
@@ -12,6 +12,7 @@ configuration includes no limits file, so none of the sign-off corners is added 
 | sf | sf | 1.80 V | 27 C | nominal |
 | fs | fs | 1.80 V | 27 C | nominal |
 | ff_hot_lv | ff | 1.71 V | 85 C | low |
+| ff_cold_lv | ff | 1.71 V | 0 C | low |
 | ss_cold_lp | ss | 1.71 V | 0 C | low |
 | ff_hot_hp | ff | 1.89 V | 85 C | high |
 | ss_cold_hv | ss | 1.89 V | 0 C | high |
