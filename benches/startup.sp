@@ -5,8 +5,8 @@ ISEMO startup: bias and mirror start-up after a supply ramp
 * Normal mode, inputs at 0.85 V, outputs into isemo_load. First the working operating point of
 * this netlist at this corner (.op, with .nodeset on every mirror's loop nodes at running values,
 * so that Newton starts on the working side): idd_op_ua, the output currents op_outp_ua and
-* op_outn_ua, and every mirror's K (k_*_v: about 1 V NMOS and 0.5 V PMOS when all four run); an
-* op with a mirror's K at its dead-state level is no reference, and the bench fails.
+* op_outn_ua, and every mirror's K and K2 (k_*_v, k2_*_v: about 1 V NMOS and 0.5 V PMOS when all
+* four run); an op with a mirror's K at its dead-state level is no reference: the bench fails.
 * Then VDD (and the load's own supply) ramps from 0 with no initial condition (uic): in 10 us
 * (run 1) and in 1 ms (run 2). Each run writes the DUT's supply current and the two output currents,
 * each beside its value at that operating point; the post command (isemo.measure settle --paired)
@@ -58,10 +58,12 @@ xload lp ln vref vddl 0 isemo_load
 
 .control
 set num_threads=1
-save v(vdd) i(vdd) i(vap) i(van) v(xdut.xmn_a.k) v(xdut.xmn_b.k) v(xdut.xmp_a.k) v(xdut.xmp_b.k)
+save v(vdd) i(vdd) i(vap) i(van) v(xdut.xmn_a.k) v(xdut.xmn_b.k) v(xdut.xmn_a.k2) v(xdut.xmn_b.k2) v(xdut.xmp_a.k) v(xdut.xmp_b.k)
 op
 let kna = v(xdut.xmn_a.k)
 let knb = v(xdut.xmn_b.k)
+let k2na = v(xdut.xmn_a.k2)
+let k2nb = v(xdut.xmn_b.k2)
 let kpa = v(xdut.xmp_a.k)
 let kpb = v(xdut.xmp_b.k)
 let iop = -i(vdd)
@@ -75,15 +77,17 @@ let iopp_ua = iopp * 1e6
 let iopn_ua = iopn * 1e6
 echo "k_mirn_a_v = $&kna"
 echo "k_mirn_b_v = $&knb"
+echo "k2_mirn_a_v = $&k2na"
+echo "k2_mirn_b_v = $&k2nb"
 echo "k_mirp_a_v = $&kpa"
 echo "k_mirp_b_v = $&kpb"
 echo "idd_op_ua = $&iop_ua"
 echo "op_outp_ua = $&iopp_ua"
 echo "op_outn_ua = $&iopn_ua"
-* no reference from an op that holds a mirror dead (NMOS K below the start-up detector's 0.45 V,
+* no reference from an op that holds a mirror dead (NMOS K or K2 below the start-up detector's 0.45 V,
 * PMOS K within 0.4 V of VDD): a zero reference fails the post command
 let vd = v(vdd)
-if (kna < 0.45) | (knb < 0.45) | (kpa > vd - 0.4) | (kpb > vd - 0.4)
+if (kna < 0.45) | (knb < 0.45) | (k2na < 0.45) | (k2nb < 0.45) | (kpa > vd - 0.4) | (kpb > vd - 0.4)
   echo "startup: the operating point holds a mirror in its dead state (K above): no reference"
   set rdd = 0
   set rop = 0
