@@ -48,12 +48,15 @@ tmctl:
 tmctl-update: tmctl
 	cp build/tmctl/isemo_tmctl.spice cells/isemo_tmctl.spice
 
-# Every configuration at once, each with its own -j: the whole-cell configuration's last
-# minutes hold a single long bench (tm at ss_cold), which leaves the other cores to the crossings
-# and the drawn mirrors. Each run's output is printed whole, in order, after all have ended.
+# Every configuration at once, each with half the cores: the whole-cell configuration and the
+# crossings each hold about half of the runs, and with -j of all the cores each the two oversubscribed
+# the machine twice over and the longest benches (tm, stab, rout at ss_cold) ran past their
+# time-outs. The drawn mirrors' short runs share the same cores. Each run's output is printed
+# whole, in order, after all have ended.
+SIGNOFF_JOBS ?= $(shell n=$$(( $(JOBS) / 2 )); [ $$n -ge 1 ] && echo $$n || echo 1)
 signoff: layout tmctl
 	@mkdir -p build/logs; for c in $(SIGNOFF_CONFIGS); do n=$$(basename $$c .toml); \
-	  ( signoff run $$c -j $(JOBS) > build/logs/$$n.log 2>&1; echo $$? > build/logs/$$n.rc ) & \
+	  ( signoff run $$c -j $(SIGNOFF_JOBS) > build/logs/$$n.log 2>&1; echo $$? > build/logs/$$n.rc ) & \
 	  done; wait; status=0; for c in $(SIGNOFF_CONFIGS); do n=$$(basename $$c .toml); \
 	  echo "== signoff run $$c"; cat build/logs/$$n.log; \
 	  [ "$$(cat build/logs/$$n.rc 2>/dev/null)" = 0 ] || status=1; done; exit $$status

@@ -314,6 +314,14 @@ BENCH --corner C --schematic` on a copy of the project with the variant's cells.
   (margin +5 to +8 deg, lag unchanged); Cd 10 with those (-4 deg, margin 46-50 deg). Not mended:
   the shifters' nodes need a layout of their own, with the trim's Rs, bypass MIM and current
   units beside the followers; excess_phase is on signoff/pending.
+  Attempt on the layout (layout/isemo_mirn.py): the shifters' rows regrouped so that t1, t1b,
+  t2, t2b, t3 and t3b run only between the MIM and string row at the top and the channel that the
+  up- and down-followers share (the trim's units, floors, Rs strings and bypass MIMs beside
+  them; static nets run long instead). Extracted wiring: t1 139 -> 61 fF, t1b 88 -> 37, t2/t3
+  81/76 -> 26/27, IN 23 -> 11; g1 unchanged at ~104 fF (most of it inside the matched array);
+  the cell 89 x 231 -> 106 x 226 um. Excess phase (gm bench, signoff sim, extracted): ss_hot
+  17.16 -> 14.73 deg, ss_cold 14.14 -> 11.98, tt 10.61 -> 8.72, ff_hot 10.26 -> 8.56. Still
+  missed at ss_hot.
 - **Start-up 23.8 us at ff_hot (extracted; limit 20 us).** Not traced on its own; with the
   start-up rework of "Dead states of the mirrors after power-up" below it reads 0 us (extracted,
   signoff sim at ff_hot). A pull-down on vfx (the switched supply of the followers' fixed current,
@@ -350,6 +358,15 @@ BENCH --corner C --schematic` on a copy of the project with the variant's cells.
   leak / 19 at idle), xmcl lvt W 1 L 0.5 (the same pull as the W 4 nfet, an eighth of its gate on
   D1), xpcl kept: every release and start-up within 10 us on the schematic. Extracted: start-up
   0 us and release 8.4 us at ff_hot (was 23.8 us), 0.68 and 8.5 us at ff_cold_lv (signoff sim).
+- **The start-up bench's reference op was itself a dead or unpowered point.** With the supplies'
+  PWL ramp in the deck, an .op that Newton could not solve fell back to ngspice's transient
+  solution, which followed the ramp from 0 V: -13.8 uA of supply current at ff_cold_lv (the
+  earlier cells, schematic); with the supplies held flat the same cells' op still held NMOS
+  mirror A dead (K at -0.48 V, the outputs at -40.8 and +36.7 uA). Fix: the PWL starts at vdd
+  for the op (k0 = 1) and at 0 V for the transients; an op with any NMOS K or K2 below 0.45 V or
+  a PMOS K within 0.4 V of VDD gives no reference and fails the run. The earlier cells at
+  ff_cold_lv now fail the bench; the release bench, whose supply is DC, read 25 us (a lower
+  bound: still dead at the end) for both NMOS mirrors there.
 
 ## Top level and switches (isemo.spice, isemo_tg, isemo_tmctl)
 - **SOP/SON first sized 20/0.5.** At 50 uA on ss_cold the switch dropped 22.0 mV, over DR-2's
