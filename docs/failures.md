@@ -357,7 +357,9 @@ BENCH --corner C --schematic` on a copy of the project with the variant's cells.
   (4) taken: xms an lvt copy of M1 at 1/19 of its W/L (Iin/19 into the K start-up at any corner, M1's
   leak / 19 at idle), xmcl lvt W 1 L 0.5 (the same pull as the W 4 nfet, an eighth of its gate on
   D1), xpcl kept: every release and start-up within 10 us on the schematic. Extracted: start-up
-  0 us and release 8.4 us at ff_hot (was 23.8 us), 0.68 and 8.5 us at ff_cold_lv (signoff sim).
+  0 us and release 8.4 us at ff_hot (was 23.8 us), 0.68 and 8.5 us at ff_cold_lv (signoff sim);
+  in the CI run of 9013aee start-up 1.02 us worst, supply current 100 us after a 1 us ramp within
+  0.001 % of the op's, release 8.65 us worst, over every corner and crossing.
 - **The start-up bench's reference op was itself a dead or unpowered point.** With the supplies'
   PWL ramp in the deck, an .op that Newton could not solve fell back to ngspice's transient
   solution, which followed the ramp from 0 V: -13.8 uA of supply current at ff_cold_lv (the

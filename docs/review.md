@@ -13,7 +13,7 @@ the same cells.
 |---|---|---|---|---|
 | DR-1 | The cell must drive its own next stage: inputs and outputs at 0.85 V, the pair's tails need headroom | gm and thd benches at VICM = 0.85 V, each output loaded by a real isemo_vi input (isemo_load), every corner; gm.sp prints the tail's VSD (one 40 uA tail at the centre tap of R_deg, see docs/failures.md) | Gm 98.59 uS tt, 83.88-110.2 uS over the corners; THD -47.13 dBc tt, -44.15 dBc ss_cold (worst); tail VSD 397 mV tt, 291 mV ss_cold, 381 mV ss_hot, 537 mV ff_hot (full run) | closed; THD margin at ss_cold is 0.15 dB |
 | DR-2 | Test-mode pad path: series switches SOP/SON, pad switches PP/PN, drops <= 20 mV at 50 uA | tm bench at 2, 20, 50 uA, every corner, prints each pad switch's drop; rows tm_terr and tm_rout | pad switch drop at 50 uA: 10.2 mV tt, 16.6 mV ss_cold, 19.0 mV ss_hot, 8.8 mV ff_hot; tm_terr -0.111 pts worst (ff_hot); tm_rout -0.113% worst (ss_hot) (full run) | closed for the drops and both rows; the off switches' conductance (< 1 nS at ff_hot) is not measured by a bench of its own |
-| DR-3 | Each IAFCM's loop can stay dead after power-up | startup bench: 10 us and 1 ms ramps, supply current and both output currents, every corner; an operating point started with every K at 0 V | settle after the ramp's end <= 3.23 us (ss_cold); from K = 0 every K ends high (NMOS 0.94-1.03 V, PMOS 0.44-0.80 V) and the outputs at 0.004-0.029 uA (all four mirrors run) (full run) | closed; the start-ups' own idle leak is not measured apart from the idle side's reading in tm_terr |
+| DR-3 | Each IAFCM's loop can stay dead after power-up | startup bench: 10 us, 1 ms and 1 us supply ramps, each judged against the working operating point of the same netlist and corner (an op that holds a mirror dead fails the bench); release bench: each of the four mirrors held in its dead state and let go; every corner and crossing | start-up 1.02 us worst over the corners (ss_cold), 0.73 us over the crossings (ss_cold_lp); supply current 100 us after a 1 us ramp within 0.001 % of the op's; release 8.50 us worst over the corners (ff_hot), 8.65 us over the crossings (ff_cold_lv) (CI run of 9013aee) | closed |
 | DR-4 | Level-shift loop: damping against phase and current | stab bench in normal mode (input step; load reference step) and test mode (tester step); gm bench phase at 10 MHz on ss_hot; idd | overshoot 36.1-53.5% normal mode (input step), 5.9-28.3% test mode (worst ss_cold / ff_hot); excess phase 10.0 deg at ss_hot, 7.5-10.0 deg over the corners; idd 0.432 mA tt (full run) | open: the stability row is missed (signoff/pending); the normal-mode figure includes C_lead's phase advance (docs/failures.md) |
 | DR-5 | Loop and shifter stacks at 50 uA and 1.71 V | terr at 50 uA on ss_cold and ss_hot; terr.sp prints K_n, K_p, the NMOS shifter's top node (t1_top_mv = VDD - t1) and the PMOS mirror gate | terr at 50 uA: -0.171% worst (ss_cold); K_p 0.22 V at 50 uA ss_cold (lowest), 0.39 V ss_hot; t1 sits 90.7 mV (ss_cold) and 88.3 mV (ss_hot) below VDD at 50 uA (full run) | closed for the finding's failing case: regulation holds at 50 uA and 1.71 V (terr at 50 uA met at the four corners); the plan's 0.15 V budget at the NMOS shifter's top node is not reached (88-91 mV), a budget and no row of the specification, listed with the other budgets in README.md; M5C's own Vdsat is not printed |
 | DR-6 | A fixed shift lets D1 leave saturation | terr at 2 uA on ff_hot and every corner; terr.sp prints VDS - Vdsat of M1 and M2 (NMOS and PMOS) at 2 and 50 uA | NMOS margins 55-197 mV (least: M2 at 50 uA, tt, 55.0 mV; ff_hot 56.7 mV), PMOS 84-197 mV (least: M1 at 2 uA, ss_hot); terr at 2 uA within -0.07 to +0.15% (full run) | closed (every margin >= 50 mV); the NMOS one is thin at 50 uA |
@@ -87,9 +87,9 @@ breaks them), schematic; **review** marks the reviewer's own scratch runs (schem
 | C4-21 | noise: 200 uV not reached without degeneration; 168 uV out of reach | high | 168 uV held as the stretch target (dynamic_range is a stretch row); the noise row stays open | noise bench | 205.5 uV (row), 301.6 uV referred by the 1 MHz Gm (CI run) | open (signoff/pending) |
 | C4-22 | run 2 against X's own settled change is as blind as before | medium | run 2 rebuilt as in C4-5 | stab bench | as C4-5 | closed |
 | C4-23 | idd with K2 and a servo near the limit | low | no servo; PMOS damping sinks 7 -> 4 once the Zobel damps the loop | idd bench | 0.479 mA at tt (CI run) | closed |
-| C4-24 | K2 has no start-up of its own; startup bench does not print K2 | low | K2's current comes from bb, as K's; the startup bench still prints K only (not done) | startup bench | 23.8 us at ff_hot (limit 20 us; 4.9 us worst elsewhere; CI run), cause not traced | open: K2 not printed; startup on signoff/pending |
+| C4-24 | K2 has no start-up of its own; startup bench does not print K2 | low | K2's current comes from bb, as K's; the startup bench prints K and K2 of each NMOS mirror at the operating point and refuses an op with either at its dead-state level; the release bench holds K2 at 0 V with G1 and K and lets them go | startup and release benches | K2 at the operating point 0.93-1.06 V over the corners; release 8.50 us worst over the corners (ff_hot), 8.65 us over the crossings (ff_cold_lv) (CI run of 9013aee) | closed |
 | C4-25 | the array did not give every unit the same neighbours | medium | as C4-7 | layout scripts | - | closed |
-| C4-26 | (found by the CI run of the rework) the drawn shifter nodes add ~5 deg of mirror lag: excess phase 16.78 deg at ss_hot, 13.84 at ss_cold, 12.49 at ff_hot_hp (extracted) against 9.5 at ss_hot on the schematic | high | not mended: traced to the wiring of t1b, IN, d1 and the other shifter nodes (docs/failures.md); C_lead no longer helps beyond 25 x 25 (15.4 deg at 32 x 32); the shifters' nodes need a compact layout | gm bench, excess_phase row, every corner and crossing | as in the case (CI run) | open (signoff/pending) |
+| C4-26 | (found by the CI run of the rework) the drawn shifter nodes add ~5 deg of mirror lag: excess phase 16.78 deg at ss_hot, 13.84 at ss_cold, 12.49 at ff_hot_hp (extracted) against 9.5 at ss_hot on the schematic | high | in part: the NMOS mirror's shifter rows regrouped (layout/isemo_mirn.py) so that t1, t1b, t2, t2b, t3, t3b run only between the MIM and string row and the followers' shared channel (t1 139 -> 61 fF, t1b 88 -> 37); g1 (~104 fF, mostly inside the matched array) unchanged | gm bench, excess_phase row, every corner and crossing | excess phase 14.73 deg ss_hot, 11.97 ss_cold, 8.72 tt, 8.56 ff_hot; 10.63 worst over the crossings (CI run of 9013aee) | open at ss_hot (signoff/pending) |
 
 C3-1 (the sf crossing) is closed by C4-4's trim: terr at sf -0.089..+0.015 %, excess phase 9.86
 deg (CI run). C3-5 is now the gm_flat row (C4-2). The CI runs of the rework took 62 and 55 minutes
@@ -101,3 +101,4 @@ transient solution, and the crossings at 36 minutes), over the 30 minutes aimed 
 | id | finding | covered by | status |
 |---|---|---|---|
 | F-1 | Datasheet section 3 implied the thd row holds over the whole 0.5-1.2 V output window; it holds in the documented load, and misses at ss_cold with larger or higher output swings. | datasheet sections 3 and 4 (words only) | closed |
+| F-2 | NMOS mirrors could stay dead after power-up (ff, 1.71 V, 0 C); the start-up bench judged each run against its own end. | startup against the working op; startup_late; startup_release; crossing ff_cold_lv | closed |
