@@ -467,6 +467,22 @@ BENCH --corner C --schematic` on a copy of the project with the variant's cells.
   and keeps the stability row missed for a reason other than the mirrors' damping. Kept as it is
   (the row's figure); the stability row stays on signoff/pending.
 
+- **CI failed on a time-out (the run of 450ea92).** Both whole-cell configurations ran at once,
+  each with -j of all eight cores; with the release bench and the ff_cold_lv crossing added, the
+  tm bench at ss_cold ran past signoff's 30 minutes, so tm_terr had no value (SIGNOFF FAIL), and
+  stab and rout at ss_cold and rout at ss_cold_lp timed out too. Fix: each configuration gets
+  half the cores (Makefile, SIGNOFF_JOBS) and tm, stab and rout 60 minutes. Tried and not kept:
+  .nodeset at running values in the tm deck, which made its ss_cold operating points slower
+  (one more transient fallback in the first eight analyses). The clean-clone run of 9013aee took
+  77 minutes (target 30).
+- **Operating points by ngspice's transient fallback, now only where the slow devices are cold.**
+  In the CI run of 9013aee the fallback was noted in gm, thd, stab, tm and rout at ss_cold, in
+  rout at ss_cold_lp, ss_cold_hv and ff_cold_lv, and in the start-up bench's op at ss_cold_lp and
+  ss_cold_hv; before the dead-state rescues it was noted at every corner. The start-up bench's
+  ops there passed its dead-state check (every K at running level), and the figures at those
+  corners agree with their neighbours, but the cause of the failed gmin and source stepping at
+  the cold corners is not found.
+
 ## Model (isemo/model.py)
 - **Model noise 17% above the transistors' at tt (252.9 against 211.3 uV extracted; +7.8 to
   +26.5% over the corners, schematic).** Cause: each side's mirror output noise was divided by the
