@@ -3,18 +3,20 @@ ISEMO startup: bias and mirror start-up after a supply ramp
 * startup.sp: start-up after a supply ramp (10 us, 1 ms and 1 us), judged against the working op
 * ==================================================================================================
 * Normal mode, inputs at 0.85 V, outputs into isemo_load. First the working operating point of
-* this netlist at this corner (.op, with .nodeset on every mirror's loop nodes at running values,
-* so that Newton starts on the working side): idd_op_ua, the output currents op_outp_ua and
-* op_outn_ua, and every mirror's K and K2 (k_*_v, k2_*_v: about 1 V NMOS and 0.5 V PMOS when all
-* four run); an op with a mirror's K at its dead-state level is no reference: the bench fails.
-* Then VDD (and the load's own supply) ramps from 0 with no initial condition (uic): in 10 us
-* (run 1) and in 1 ms (run 2). Each run writes the DUT's supply current and the two output currents,
-* each beside its value at that operating point; the post command (isemo.measure settle --paired)
-* prints t_settle_us, from the ramp's end to the last time the signal is outside 2% of the op's
-* supply current (0.4 uA, 2% of the 20 uA bias, for each output current). A cell still outside
-* at the end of the record prints the record's length after the ramp, a lower bound that fails.
-* Run 3: a 1 us ramp, then late_idd_pct, the supply current 100 us after the ramp against the op's
-* (a dead mirror leaves 0.35 to 0.9 of it).
+* this netlist at this corner (.op, supplies flat at VDD, .nodeset on every mirror's loop nodes at
+* running values, so that Newton starts on the working side): idd_op_ua, the output currents
+* op_outp_ua and op_outn_ua, and every mirror's K and K2 (k_*_v, k2_*_v: about 1 V NMOS and 0.6 V
+* PMOS when all four run); an op with a mirror's K at its dead-state level is no reference: the
+* bench fails. Then VDD (and the load's own supply) ramps from 0 V, with every node at 0 V and
+* nothing preset (uic), in 10 us (run 1) and in 1 ms (run 2). Each run writes the DUT's supply
+* current and the two output currents, each beside its value at that operating point; the post
+* command (isemo.measure settle --paired) prints t_settle_us, from the ramp's end to the last time
+* the signal is outside 2% of the op's supply current (0.4 uA, 2% of the 20 uA bias, for each output
+* current). A cell still outside at the end of the record prints the record's length after the
+* ramp, a lower bound that fails. Run 3: a 1 us ramp, then late_idd_pct, the supply current 100 us
+* after the ramp against the op's (a dead mirror leaves 0.35 to 0.9 of it).
+* Each transient prints start_max_mv_N, the largest |V| at t = 0 of the nodes that the .nodeset
+* lines name; above 5 mV the run is no power-up, and the bench fails (no reference, no late figure).
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/isemo.spice
 .include isemo_load.spice
@@ -28,9 +30,11 @@ ISEMO startup: bias and mirror start-up after a supply ramp
 .option method=gear
 
 .param tramp=10u
-* k0 = 1 holds the supplies flat at vdd for the operating point below: where Newton fails,
-* ngspice's transient fallback follows the PWL, and a ramp from 0 V would leave it a dead or
-* unpowered point as the reference. The transients (uic, after k0 = 0) ramp from 0 V.
+* k0 = 1 holds the supplies flat at vdd and the .nodeset values at running level for the operating
+* point below: where Newton fails, ngspice's transient fallback follows the PWL, and a ramp from 0 V
+* would leave it a dead or unpowered point as the reference. The transients run after k0 = 0: the
+* supplies ramp from 0 V, and the .nodeset values are 0 V, since under uic ngspice starts a
+* transient from the .nodeset values where a node has one.
 .param k0=1
 vdd  vdd  0 pwl(0 {k0*vdd} {tramp} {vdd})
 vddl vddl 0 pwl(0 {k0*vdd} {tramp} {vdd})
@@ -50,15 +54,19 @@ rpadn padn vref 100meg
 vap outp lp 0
 van outn ln 0
 xload lp ln vref vddl 0 isemo_load
-* running values (tt op): NMOS G1 0.75, K and K2 1.0, bb 1.0; PMOS G1 1.0, K 0.5, b 0.5
-.nodeset v(xdut.xmn_a.g1)=0.75 v(xdut.xmn_a.k)=1.0 v(xdut.xmn_a.k2)=1.0 v(xdut.xmn_a.bb)=1.0
-.nodeset v(xdut.xmn_b.g1)=0.75 v(xdut.xmn_b.k)=1.0 v(xdut.xmn_b.k2)=1.0 v(xdut.xmn_b.bb)=1.0
-.nodeset v(xdut.xmp_a.g1)=1.0 v(xdut.xmp_a.k)=0.5 v(xdut.xmp_a.b)=0.5
-.nodeset v(xdut.xmp_b.g1)=1.0 v(xdut.xmp_b.k)=0.5 v(xdut.xmp_b.b)=0.5
+* running values (tt op), times k0: NMOS G1 0.75, K and K2 1.0, bb 1.0; PMOS G1 1.0, K 0.5, b 0.5
+.nodeset v(xdut.xmn_a.g1)={0.75*k0} v(xdut.xmn_a.k)={1.0*k0} v(xdut.xmn_a.k2)={1.0*k0} v(xdut.xmn_a.bb)={1.0*k0}
+.nodeset v(xdut.xmn_b.g1)={0.75*k0} v(xdut.xmn_b.k)={1.0*k0} v(xdut.xmn_b.k2)={1.0*k0} v(xdut.xmn_b.bb)={1.0*k0}
+.nodeset v(xdut.xmp_a.g1)={1.0*k0} v(xdut.xmp_a.k)={0.5*k0} v(xdut.xmp_a.b)={0.5*k0}
+.nodeset v(xdut.xmp_b.g1)={1.0*k0} v(xdut.xmp_b.k)={0.5*k0} v(xdut.xmp_b.b)={0.5*k0}
 
 .control
 set num_threads=1
-save v(vdd) i(vdd) i(vap) i(van) v(xdut.xmn_a.k) v(xdut.xmn_b.k) v(xdut.xmn_a.k2) v(xdut.xmn_b.k2) v(xdut.xmp_a.k) v(xdut.xmp_b.k)
+save v(vdd) i(vdd) i(vap) i(van) v(xdut.xmn_a.g1) v(xdut.xmn_a.k) v(xdut.xmn_a.k2) v(xdut.xmn_a.bb)
++ v(xdut.xmn_b.g1) v(xdut.xmn_b.k) v(xdut.xmn_b.k2) v(xdut.xmn_b.bb) v(xdut.xmp_a.g1) v(xdut.xmp_a.k)
++ v(xdut.xmp_a.b) v(xdut.xmp_b.g1) v(xdut.xmp_b.k) v(xdut.xmp_b.b)
+* the nodes that the .nodeset lines name: each transient must start them within 5 mV of 0 V
+set presets = ( xdut.xmn_a.g1 xdut.xmn_a.k xdut.xmn_a.k2 xdut.xmn_a.bb xdut.xmn_b.g1 xdut.xmn_b.k xdut.xmn_b.k2 xdut.xmn_b.bb xdut.xmp_a.g1 xdut.xmp_a.k xdut.xmp_a.b xdut.xmp_b.g1 xdut.xmp_b.k xdut.xmp_b.b )
 op
 let kna = v(xdut.xmn_a.k)
 let knb = v(xdut.xmn_b.k)
@@ -94,29 +102,54 @@ if (kna < 0.45) | (knb < 0.45) | (k2na < 0.45) | (k2nb < 0.45) | (kpa > vd - 0.4
   set ron = 0
 end
 alterparam k0=0
-reset
-tran 10n 40u 0 20n uic
-let idd = -i(vdd)
-let rdd_v = 0 * idd + $rdd
-let rop_v = 0 * idd + $rop
-let ron_v = 0 * idd + $ron
-wrdata su1_idd.dat idd rdd_v
-wrdata su1_out.dat i(vap) rop_v i(van) ron_v
-alterparam tramp=1m
-reset
-tran 1u 1.04m 0 0.2u uic
-let idd = -i(vdd)
-let rdd_v = 0 * idd + $rdd
-let rop_v = 0 * idd + $rop
-let ron_v = 0 * idd + $ron
-wrdata su2_idd.dat idd rdd_v
-wrdata su2_out.dat i(vap) rop_v i(van) ron_v
-alterparam tramp=1u
-reset
-tran 50n 102u 0 50n uic
-let idd = -i(vdd)
-meas tran idd_late find idd at=101u
-let late = 100 * (idd_late - $rdd) / $rdd
-echo "late_idd_pct = $&late"
+foreach r 1 2 3
+  if $r = 1
+    alterparam tramp=10u
+    reset
+    tran 10n 40u 0 20n uic
+  end
+  if $r = 2
+    alterparam tramp=1m
+    reset
+    tran 1u 1.04m 0 0.2u uic
+  end
+  if $r = 3
+    alterparam tramp=1u
+    reset
+    tran 50n 102u 0 50n uic
+  end
+  let pre = 0
+  set preat = none
+  foreach n $presets
+    let a = abs(v($n)[0])
+    if a > pre
+      let pre = a
+      set preat = $n
+    end
+  end
+  let pre_mv = 1000 * pre
+  echo "start_max_mv_$r = $&pre_mv"
+  if pre > 5m
+    echo "startup: run $r starts with $preat at $&pre_mv mV: a preset initial condition, not a power-up"
+    set rdd = 0
+    set rop = 0
+    set ron = 0
+  end
+  let idd = -i(vdd)
+  if $r < 3
+    let rdd_v = 0 * idd + $rdd
+    let rop_v = 0 * idd + $rop
+    let ron_v = 0 * idd + $ron
+    wrdata su{$r}_idd.dat idd rdd_v
+    wrdata su{$r}_out.dat i(vap) rop_v i(van) ron_v
+  else
+    meas tran idd_late find idd at=101u
+*   no figure from a preset start or a dead reference
+    if $rdd > 0
+      let late = 100 * (idd_late - $rdd) / $rdd
+      echo "late_idd_pct = $&late"
+    end
+  end
+end
 .endc
 .end

@@ -482,6 +482,20 @@ BENCH --corner C --schematic` on a copy of the project with the variant's cells.
   ops there passed its dead-state check (every K at running level), and the figures at those
   corners agree with their neighbours, but the cause of the failed gmin and source stepping at
   the cold corners is not found.
+- **The start-up runs began with the mirrors at their running values.** Cause: the .nodeset
+  lines that steer benches/startup.sp's reference operating point onto the working side are, under
+  uic, also ngspice's initial condition for the transient, so each run started all four mirrors'
+  loop nodes at running level with VDD at 0 V, and the rows startup and startup_late timed no power-up (0 us at tt, 1.02 us worst over
+  the corners, 0.73 us over the crossings, from the clean-clone CI run of 9013aee). Shown by the
+  check the deck now makes (start_max_mv_N, the largest |V| at t = 0 of the nodes that the .nodeset
+  lines name; above 5 mV the bench fails): on the deck as it was, run 1 started xdut.xmp_a.g1 at
+  989 mV, run 2 xdut.xmp_b.g1 at 842 mV, run 3 at 960 mV, and the bench failed (`signoff sim
+  signoff/isemo.toml startup --corner tt`, extracted mirrors). Fix: the .nodeset values scale with
+  k0, as the flat supplies of the operating point do: running values for the op, 0 V for the
+  transients, which now start every preset node within 0.9 mV of 0 V. Start-up from 0 V after the
+  10 us ramp: 2.89 us at tt, 3.84 us worst over the corners (ss_cold), 2.87 us over the crossings
+  (ss_cold_lp); 0 us after the 1 ms ramp everywhere (`signoff sim` startup at the four corners and
+  the seven crossings, extracted mirrors). No circuit change.
 
 ## Model (isemo/model.py)
 - **Model noise 17% above the transistors' at tt (252.9 against 211.3 uV extracted; +7.8 to
