@@ -359,7 +359,9 @@ BENCH --corner C --schematic` on a copy of the project with the variant's cells.
   D1), xpcl kept: every release and start-up within 10 us on the schematic. Extracted: start-up
   0 us and release 8.4 us at ff_hot (was 23.8 us), 0.68 and 8.5 us at ff_cold_lv (signoff sim);
   in the CI run of 9013aee start-up 1.02 us worst, supply current 100 us after a 1 us ramp within
-  0.001 % of the op's, release 8.65 us worst, over every corner and crossing.
+  0.001 % of the op's, release 8.65 us worst, over every corner and crossing (those start-up runs
+  began from preset nodes; from 0 V: see "The start-up runs began with the mirrors at their
+  running values").
 - **The start-up bench's reference op was itself a dead or unpowered point.** With the supplies'
   PWL ramp in the deck, an .op that Newton could not solve fell back to ngspice's transient
   solution, which followed the ramp from 0 V: -13.8 uA of supply current at ff_cold_lv (the
@@ -474,7 +476,7 @@ BENCH --corner C --schematic` on a copy of the project with the variant's cells.
   half the cores (Makefile, SIGNOFF_JOBS) and tm, stab and rout 60 minutes. Tried and not kept:
   .nodeset at running values in the tm deck, which made its ss_cold operating points slower
   (one more transient fallback in the first eight analyses). The clean-clone run of 9013aee took
-  77 minutes (target 30).
+  77 minutes (target 30); that of f09cbf2, with the same cells and time-outs, 36 minutes.
 - **Operating points by ngspice's transient fallback, now only where the slow devices are cold.**
   In the CI run of 9013aee the fallback was noted in gm, thd, stab, tm and rout at ss_cold, in
   rout at ss_cold_lp, ss_cold_hv and ff_cold_lv, and in the start-up bench's op at ss_cold_lp and
@@ -482,20 +484,21 @@ BENCH --corner C --schematic` on a copy of the project with the variant's cells.
   ops there passed its dead-state check (every K at running level), and the figures at those
   corners agree with their neighbours, but the cause of the failed gmin and source stepping at
   the cold corners is not found.
-- **The start-up runs began with the mirrors at their running values.** Cause: the .nodeset
-  lines that steer benches/startup.sp's reference operating point onto the working side are, under
-  uic, also ngspice's initial condition for the transient, so each run started all four mirrors'
-  loop nodes at running level with VDD at 0 V, and the rows startup and startup_late timed no power-up (0 us at tt, 1.02 us worst over
-  the corners, 0.73 us over the crossings, from the clean-clone CI run of 9013aee). Shown by the
-  check the deck now makes (start_max_mv_N, the largest |V| at t = 0 of the nodes that the .nodeset
-  lines name; above 5 mV the bench fails): on the deck as it was, run 1 started xdut.xmp_a.g1 at
-  989 mV, run 2 xdut.xmp_b.g1 at 842 mV, run 3 at 960 mV, and the bench failed (`signoff sim
-  signoff/isemo.toml startup --corner tt`, extracted mirrors). Fix: the .nodeset values scale with
-  k0, as the flat supplies of the operating point do: running values for the op, 0 V for the
-  transients, which now start every preset node within 0.9 mV of 0 V. Start-up from 0 V after the
-  10 us ramp: 2.89 us at tt, 3.84 us worst over the corners (ss_cold), 2.87 us over the crossings
-  (ss_cold_lp); 0 us after the 1 ms ramp everywhere (`signoff sim` startup at the four corners and
-  the seven crossings, extracted mirrors). No circuit change.
+- **The start-up runs began with the mirrors at their running values.** Cause: the .nodeset lines
+  that steer benches/startup.sp's reference operating point onto the working side are, under uic,
+  also ngspice's initial condition for the transient, so each run started all four mirrors' loop
+  nodes at running level with VDD at 0 V, and the rows startup and startup_late timed no power-up
+  (0 us at tt, 1.02 us worst over the corners, 0.73 us over the crossings, from the clean-clone CI
+  run of 9013aee). Shown by the check the deck now makes (start_max_mv_N, the largest |V| at t = 0
+  of the nodes that the .nodeset lines name; above 5 mV the bench fails): on the deck as it was,
+  run 1 started xdut.xmp_a.g1 at 989 mV, run 2 xdut.xmp_b.g1 at 842 mV, run 3 at 960 mV, and the
+  bench failed (`signoff sim signoff/isemo.toml startup --corner tt`, extracted mirrors). Fix: the
+  .nodeset values scale with k0, as the flat supplies of the operating point do: running values
+  for the op, 0 V for the transients, which now start every preset node within 0.9 mV of 0 V.
+  Start-up from 0 V after the 10 us ramp: 2.89 us at tt, 3.84 us worst over the corners (ss_cold),
+  2.87 us over the crossings (ss_cold_lp); 0 us after the 1 ms ramp everywhere (`signoff sim`
+  startup at the four corners and the seven crossings, extracted mirrors; the same in the
+  clean-clone CI run of f09cbf2). No circuit change.
 
 ## Model (isemo/model.py)
 - **Model noise 17% above the transistors' at tt (252.9 against 211.3 uV extracted; +7.8 to

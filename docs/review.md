@@ -13,7 +13,7 @@ the same cells.
 |---|---|---|---|---|
 | DR-1 | The cell must drive its own next stage: inputs and outputs at 0.85 V, the pair's tails need headroom | gm and thd benches at VICM = 0.85 V, each output loaded by a real isemo_vi input (isemo_load), every corner; gm.sp prints the tail's VSD (one 40 uA tail at the centre tap of R_deg, see docs/failures.md) | Gm 98.59 uS tt, 83.88-110.2 uS over the corners; THD -47.13 dBc tt, -44.15 dBc ss_cold (worst); tail VSD 397 mV tt, 291 mV ss_cold, 381 mV ss_hot, 537 mV ff_hot (full run) | closed; THD margin at ss_cold is 0.15 dB |
 | DR-2 | Test-mode pad path: series switches SOP/SON, pad switches PP/PN, drops <= 20 mV at 50 uA | tm bench at 2, 20, 50 uA, every corner, prints each pad switch's drop; rows tm_terr and tm_rout | pad switch drop at 50 uA: 10.2 mV tt, 16.6 mV ss_cold, 19.0 mV ss_hot, 8.8 mV ff_hot; tm_terr -0.111 pts worst (ff_hot); tm_rout -0.113% worst (ss_hot) (full run) | closed for the drops and both rows; the off switches' conductance (< 1 nS at ff_hot) is not measured by a bench of its own |
-| DR-3 | Each IAFCM's loop can stay dead after power-up | startup bench: 10 us, 1 ms and 1 us supply ramps, each judged against the working operating point of the same netlist and corner (an op that holds a mirror dead fails the bench); release bench: each of the four mirrors held in its dead state and let go; every corner and crossing | start-up 1.02 us worst over the corners (ss_cold), 0.73 us over the crossings (ss_cold_lp); supply current 100 us after a 1 us ramp within 0.001 % of the op's; release 8.50 us worst over the corners (ff_hot), 8.65 us over the crossings (ff_cold_lv) (CI run of 9013aee) | closed |
+| DR-3 | Each IAFCM's loop can stay dead after power-up | startup bench: 10 us, 1 ms and 1 us supply ramps, each judged against the working operating point of the same netlist and corner (an op that holds a mirror dead fails the bench); release bench: each of the four mirrors held in its dead state and let go; every corner and crossing | start-up from 0 V with no node preset 3.84 us worst over the corners (ss_cold), 2.87 us over the crossings (ss_cold_lp); supply current 100 us after a 1 us ramp within 0.001 % of the op's; release 8.50 us worst over the corners (ff_hot), 8.65 us over the crossings (ff_cold_lv) (CI run of f09cbf2) | closed |
 | DR-4 | Level-shift loop: damping against phase and current | stab bench in normal mode (input step; load reference step) and test mode (tester step); gm bench phase at 10 MHz on ss_hot; idd | overshoot 36.1-53.5% normal mode (input step), 5.9-28.3% test mode (worst ss_cold / ff_hot); excess phase 10.0 deg at ss_hot, 7.5-10.0 deg over the corners; idd 0.432 mA tt (full run) | open: the stability row is missed (signoff/pending); the normal-mode figure includes C_lead's phase advance (docs/failures.md) |
 | DR-5 | Loop and shifter stacks at 50 uA and 1.71 V | terr at 50 uA on ss_cold and ss_hot; terr.sp prints K_n, K_p, the NMOS shifter's top node (t1_top_mv = VDD - t1) and the PMOS mirror gate | terr at 50 uA: -0.171% worst (ss_cold); K_p 0.22 V at 50 uA ss_cold (lowest), 0.39 V ss_hot; t1 sits 90.7 mV (ss_cold) and 88.3 mV (ss_hot) below VDD at 50 uA (full run) | closed for the finding's failing case: regulation holds at 50 uA and 1.71 V (terr at 50 uA met at the four corners); the plan's 0.15 V budget at the NMOS shifter's top node is not reached (88-91 mV), a budget and no row of the specification, listed with the other budgets in README.md; M5C's own Vdsat is not printed |
 | DR-6 | A fixed shift lets D1 leave saturation | terr at 2 uA on ff_hot and every corner; terr.sp prints VDS - Vdsat of M1 and M2 (NMOS and PMOS) at 2 and 50 uA | NMOS margins 55-197 mV (least: M2 at 50 uA, tt, 55.0 mV; ff_hot 56.7 mV), PMOS 84-197 mV (least: M1 at 2 uA, ss_hot); terr at 2 uA within -0.07 to +0.15% (full run) | closed (every margin >= 50 mV); the NMOS one is thin at 50 uA |
@@ -47,7 +47,7 @@ of commit 06b5f44 (cells and benches as committed here).
 | C3-7 | tm_rout read one chord around its own .ac point | high | chords 0.5/0.6, 0.8/0.9, 1.1/1.2 V on both pads, each against the .ac value at its midpoint; each chord a line fitted to an 11-point DC sweep, points whose operating point did not converge left out (docs/failures.md, Benches) | row tm_rout, every corner | ss_hot -13.5% (0.5/0.6 V) and -9.1% (1.1/1.2 V); ss_cold -3.5% worst, tt -0.58%, ff_hot -1.90% (CI run of commit 122073c, extracted mirrors); on the schematic the PMOS mend took ss_cold 1.1/1.2 V from -15.6% to -4.3% | open at ss_hot (signoff/pending) |
 | C3-8 | tm_terr read side A only | medium | side B read too (ITB driven, ITA = 0): both pads at 2, 20, 50 uA, 12 values | row tm_terr, every corner | -0.112 points worst (ff_hot), -0.061 tt (CI run, extracted mirrors) | fixed |
 | C3-9 | absolute kit paths, a citation of a file not in the tree, no banners, design history in the cells | low | decks and the top level find the kit under $PDK_ROOT; the citation replaced by the tm bench's drop figures; ruled banners on every cell and deck; history moved to docs/failures.md | reading the files; each edited deck run at tt (gm, idd, psr, thd, tm) with unchanged netlists | gm, idd and psr decks gave byte-identical run.sp before and after the comment edits | fixed |
-| C3-10 | ss, 1.89 V, 0 C: start-up read 30 us from trapezoidal ringing of the supply current | medium | gear integration in benches/startup.sp | row startup at every corner and crossing | 4.01 us worst (ss_cold), 2.72 us at ss_cold_hv (CI run, extracted mirrors) | fixed |
+| C3-10 | ss, 1.89 V, 0 C: start-up read 30 us from trapezoidal ringing of the supply current | medium | gear integration in benches/startup.sp | row startup at every corner and crossing | 3.84 us worst (ss_cold), 2.54 us at ss_cold_hv (CI run of f09cbf2, extracted mirrors) | fixed |
 | C3-11 | the whole-cell benches simulated a hand-wired isemo_tmctl of kit gates (nand2, inv, four buf_2) while the flow hardened rtl/isemo_tmctl.sv: nothing showed the two the same logic | medium | cells/isemo_tmctl.spice is now generated by flow/netlist.py from the flow's routed netlist (an and2_1, a nand2_1, six clkdlybuf4s15_1 buffers), with the TM pull-down added; `make tmctl` rebuilds it from the RTL and the sign-off's [[rebuilt]] check fails if the committed cell differs | rebuilt check of signoff/isemo.toml; tests/test_netlist.py (a known netlist, nine inputs that must fail); every whole-cell bench runs the generated cell | tm bench at tt on the generated cell: tm_terr -0.061 points, tm_rout -0.58%, both equal to the CI run of commit 122073c with the hand-wired cell; stab at tt: run 3 (test-mode step) 26.9% and 16.7% on the two pads, run 1 52.1% and 43.7% (sim tt) | fixed |
 | C3-12 | the model's noise (252.9 uV, dynamic range 52.44 dB) was not held to the transistors' .noise (211.3 uV) | medium | two causes found and mended in isemo/model.py: (1) each side's mirror output noise was referred by the low-frequency Gm, while the noise bench refers each frequency by the cell's gain 2 T(f) g(f); the mirrors' T(f) acts on signal and noise alike and drops out, the V-I's g(f) (1.34x by 25 MHz, C_lead's phase advance) lifts the signal only, so the mirror noise referred to its own input is now divided by g(f); (2) the mirror chain's noise run was biased at 20 uA, not at the V-I's side current at zero input (16.1 uA ss_cold, 25.6 uA ff_hot). The model bench now runs the noise deck at the same corner and prints vn_transistor_uv and vn_diff_pct; it also runs the thd deck at the corner's own supply (a `.param vdd=1.8` of the reused deck had held it at 1.8 V) | row model_noise of signoff/isemo.toml (the project's own: model minus transistors within +-3% at tt); tests/test_model.py (the referral by g(f) with a known answer, the quiescent current, bad input) | model minus transistors -0.47% tt, -0.41% ss_cold, -1.27% ss_hot, -0.81% ff_hot (model bench at each corner, schematic mirrors, sim C; before the mend +16.8% tt, +7.8% to +26.5% over the corners); per block at tt the V-I term 108.8 uV in both, the mirrors 179.4 (model) against 183.3 uV (cell); left out of the model: the source's series resistors and switches, 0.26% of the noise power. The noise deck's vn_uv is 1.2-1.3% below the integral of its own density (ngspice's inoise_total when the gain rises across the band); against that integral the model is -1.7% to -2.5% | fixed; the dynamic-range stretch row is still missed (section 9 of docs/datasheet.md) |
 
@@ -102,3 +102,4 @@ transient solution, and the crossings at 36 minutes), over the 30 minutes aimed 
 |---|---|---|---|
 | F-1 | Datasheet section 3 implied the thd row holds over the whole 0.5-1.2 V output window; it holds in the documented load, and misses at ss_cold with larger or higher output swings. | datasheet sections 3 and 4 (words only) | closed |
 | F-2 | NMOS mirrors could stay dead after power-up (ff, 1.71 V, 0 C); the start-up bench judged each run against its own end. | startup against the working op; startup_late; startup_release; crossing ff_cold_lv | closed |
+| F-3 | Under uic, the start-up bench's .nodeset values set the transients' initial condition: each power-up began with the mirrors running, so startup and startup_late timed none. | startup: a run fails unless its preset nodes start within 5 mV of 0 V | closed |
