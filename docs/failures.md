@@ -483,7 +483,11 @@ BENCH --corner C --schematic` on a copy of the project with the variant's cells.
   ss_cold_hv; before the dead-state rescues it was noted at every corner. The start-up bench's
   ops there passed its dead-state check (every K at running level), and the figures at those
   corners agree with their neighbours, but the cause of the failed gmin and source stepping at
-  the cold corners is not found.
+  the cold corners is not found. No second state or floating node shows in the gm bench's op at
+  ss (extracted mirrors, the CI run's deck of 610c4a6 at .temp 0, 5 and 10 by hand): Newton
+  converges at 5 C and falls back at 0 and 10 C, and each of the 3,426 node voltages at 5 C lies
+  within 0.21 mV of the mean of its 0 and 10 C values; the fallback's residue is 0.06 nA at the
+  input sources at 0 C (10 nA at 10 C).
 - **The start-up runs began with the mirrors at their running values.** Cause: the .nodeset lines
   that steer benches/startup.sp's reference operating point onto the working side are, under uic,
   also ngspice's initial condition for the transient, so each run started all four mirrors' loop
